@@ -1,0 +1,41 @@
+regulation: regulated rail at the corner's raw rail and 3 uA, dropout at 1.2 V
+* ==============================================================================
+* regulation.spice : regulated rail and dropout at 3 uA
+* ==============================================================================
+
+.include ../spice/supply.spice
+.param iload=3e-6
+
+* raw rail forced through the tester's 1 ohm, then lowered to 1.2 V
+vsrc   src   0    pwl(0 0 10u {vdd} 80u {vdd} 100u 1.2)
+rsrc   src   vraw 1
+cw_vraw vraw 0    20p
+
+* reference and its valid flag
+vrefs  refs  0    {vref}
+rref   refs  vref 10k
+rok    vraw  vref_ok 10k
+
+xsup   vraw vreg vref vref_ok ib_load por_h por_n 0 supply
+
+* test-load current sink stand-in
+xload  ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tag load and the logic's leakage
+cload  vreg  0    10p
+iload  vreg  0    {iload}
+xlkn   vreg  0 0 0       sky130_fd_pr__nfet_01v8 L=0.15 W=250 nf=1 ad=72.5 as=72.5 pd=500.6 ps=500.6
+xlkp   0 vreg vreg vreg  sky130_fd_pr__pfet_01v8 L=0.15 W=350 nf=1 ad=101.5 as=101.5 pd=700.6 ps=700.6
+cpor   por_n 0    5f
+
+.control
+set num_threads=1
+save vreg vraw
+tran 0.1u 160u uic
+meas tran vlow avg v(vreg) from=150u to=160u
+meas tran vrawdrop avg v(vraw) from=150u to=160u
+meas tran vreg avg v(vreg) from=70u to=80u
+let dropout_mv = 1000*(vrawdrop - vlow)
+echo "dropout_mv = $&dropout_mv"
+.endc
+.end

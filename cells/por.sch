@@ -1,0 +1,129 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {* ==============================================================================
+* por.sch : power-on reset comparator and reset drivers
+* ==============================================================================} -400 -520 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -380 -300 0 0 {name=p1 lab=vraw}
+C {devices/iopin.sym} -380 -260 0 0 {name=p2 lab=vreg}
+C {devices/ipin.sym} -380 -220 0 0 {name=p3 lab=vtap}
+C {devices/ipin.sym} -380 -180 0 0 {name=p4 lab=vref}
+C {devices/ipin.sym} -380 -140 0 0 {name=p5 lab=vref_ok}
+C {devices/ipin.sym} -380 -100 0 0 {name=p6 lab=ib}
+C {devices/opin.sym} -380 -60 0 0 {name=p7 lab=por_h}
+C {devices/opin.sym} -380 -20 0 0 {name=p8 lab=por_n}
+C {devices/iopin.sym} -380 20 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MB1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l1 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {W/L 1/4: 50 nA diode} 260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MT L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -330 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 600 -300 0 0 {name=l6 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 640 -270 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {one unit: 50 nA tail} 680 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -300 0 0 {name=M1 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -330 0 1 {name=l9 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l10 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1060 -270 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1060 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {LVT pair W/L 6/2: works at 1.0 V} 1100 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -300 0 0 {name=M2 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -330 0 1 {name=l13 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 1440 -300 0 0 {name=l14 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1480 -270 0 1 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1480 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -300 0 0 {name=M3 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -270 0 1 {name=l17 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1860 -300 0 0 {name=l18 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=l19 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1900 -300 0 1 {name=l20 sig_type=std_logic lab=vraw}
+T {LVT mirror: 0.6 V at ss_cold} 1940 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -300 0 0 {name=M4 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=l21 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l22 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=l23 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=l24 sig_type=std_logic lab=vraw}
+T {co high once vtap passes vref} 2360 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MK L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -70 0 1 {name=l25 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 180 -40 0 0 {name=l26 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 220 -10 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -40 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {100 nA against the leaker} 260 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -40 0 0 {name=MDEF L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -70 0 1 {name=l29 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 600 -40 0 0 {name=l30 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 640 -10 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -40 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {reset without tail current} 680 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -40 0 0 {name=MNA L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -70 0 1 {name=l33 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 1020 -40 0 0 {name=l34 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 1060 -10 0 1 {name=l35 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1060 -40 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {NAND: long NMOS, co rests at 0.3 V} 1100 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -40 0 0 {name=MNB L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -70 0 1 {name=l37 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1440 -40 0 0 {name=l38 sig_type=std_logic lab=vref_ok}
+C {devices/lab_pin.sym} 1480 -10 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -40 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -40 0 0 {name=MPA L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -10 0 1 {name=l41 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 1860 -40 0 0 {name=l42 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 1900 -70 0 1 {name=l43 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1900 -40 0 1 {name=l44 sig_type=std_logic lab=vraw}
+T {short PMOS: 0.7 V at ss_cold} 1940 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -40 0 0 {name=MPB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -10 0 1 {name=l45 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 2280 -40 0 0 {name=l46 sig_type=std_logic lab=vref_ok}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l47 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 2320 -40 0 1 {name=l48 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 250 0 1 {name=l49 sig_type=std_logic lab=por_n}
+C {devices/lab_pin.sym} 180 220 0 0 {name=l50 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 220 190 0 1 {name=l51 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 220 220 0 1 {name=l52 sig_type=std_logic lab=vreg}
+T {vreg inverter: off while por_h is at vraw} 260 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 220 0 0 {name=MNN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 190 0 1 {name=l53 sig_type=std_logic lab=por_n}
+C {devices/lab_pin.sym} 600 220 0 0 {name=l54 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 640 250 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 220 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MQ1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 250 0 1 {name=l57 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l58 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l59 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1060 220 0 1 {name=l60 sig_type=std_logic lab=vraw}
+T {stack gated by ib: weak once biased} 1100 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 220 0 0 {name=MQ2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 250 0 1 {name=l61 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1440 220 0 0 {name=l62 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1480 190 0 1 {name=l63 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1480 220 0 1 {name=l64 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 220 0 0 {name=MQ3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 250 0 1 {name=l65 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 1860 220 0 0 {name=l66 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1900 190 0 1 {name=l67 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1900 220 0 1 {name=l68 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MQ4 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 250 0 1 {name=l69 sig_type=std_logic lab=q4}
+C {devices/lab_pin.sym} 2280 220 0 0 {name=l70 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2320 190 0 1 {name=l71 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2320 220 0 1 {name=l72 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MQ5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l73 sig_type=std_logic lab=q5}
+C {devices/lab_pin.sym} 180 480 0 0 {name=l74 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l75 sig_type=std_logic lab=q4}
+C {devices/lab_pin.sym} 220 480 0 1 {name=l76 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 620 480 0 0 {name=MQ6 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 510 0 1 {name=l77 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 600 480 0 0 {name=l78 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 640 450 0 1 {name=l79 sig_type=std_logic lab=q5}
+C {devices/lab_pin.sym} 640 480 0 1 {name=l80 sig_type=std_logic lab=vraw}

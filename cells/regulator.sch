@@ -1,0 +1,165 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {* ==============================================================================
+* regulator.sch : series regulator with Miller-compensated OTA
+* ==============================================================================} -400 -520 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -380 -300 0 0 {name=p1 lab=vraw}
+C {devices/opin.sym} -380 -260 0 0 {name=p2 lab=vreg}
+C {devices/ipin.sym} -380 -220 0 0 {name=p3 lab=vref}
+C {devices/ipin.sym} -380 -180 0 0 {name=p4 lab=ib}
+C {devices/opin.sym} -380 -140 0 0 {name=p5 lab=vfb}
+C {devices/opin.sym} -380 -100 0 0 {name=p6 lab=vtap}
+C {devices/ipin.sym} -380 -60 0 0 {name=p7 lab=por_h}
+C {devices/iopin.sym} -380 -20 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MB1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l1 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {W/L 1/4: 50 nA diode} 260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MT L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -330 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 600 -300 0 0 {name=l6 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 640 -270 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {five units: 0.25 uA tail} 680 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -300 0 0 {name=M1 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -330 0 1 {name=l9 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l10 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 1060 -270 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1060 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {LVT pair W/L 8/2: 0.25 V headroom, low offset} 1100 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -300 0 0 {name=M2 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -330 0 1 {name=l13 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1440 -300 0 0 {name=l14 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1480 -270 0 1 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1480 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -300 0 0 {name=M3 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -270 0 1 {name=l17 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1860 -300 0 0 {name=l18 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=l19 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1900 -300 0 1 {name=l20 sig_type=std_logic lab=vraw}
+T {LVT mirror: 1.0 V at ss_cold} 1940 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -300 0 0 {name=M4 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=l21 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l22 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=l23 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=l24 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=MPASS L=0.35 W=100 nf=10 ad=29 as=29 pd=205.8 ps=205.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -10 0 1 {name=l25 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 180 -40 0 0 {name=l26 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 220 -70 0 1 {name=l27 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 220 -40 0 1 {name=l28 sig_type=std_logic lab=vraw}
+T {pass device: dropout under 60 mV at 3 uA} 260 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -40 0 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l29 sig_type=std_logic lab=pz}
+C {devices/lab_pin.sym} 620 -10 0 0 {name=l30 sig_type=std_logic lab=vreg}
+T {Miller 9.8 pF, bottom plate on vreg} 680 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 -40 0 0 {name=RZ W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -70 0 0 {name=l31 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1040 -10 0 0 {name=l32 sig_type=std_logic lab=pz}
+C {devices/lab_pin.sym} 1020 -40 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {nulling resistor: zero moves left at no load} 1100 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 -40 0 0 {name=RT W=0.35 L=1970 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 -70 0 0 {name=l34 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1460 -10 0 0 {name=l35 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1440 -40 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {1.97 Mohm: top segment} 1520 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 -40 0 0 {name=RM W=0.35 L=530 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1880 -70 0 0 {name=l37 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1880 -10 0 0 {name=l38 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 1860 -40 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {0.53 Mohm: tap at 0.606 of vreg} 1940 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 -40 0 0 {name=RB W=0.35 L=2500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2300 -70 0 0 {name=l40 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 2300 -10 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2280 -40 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {2.5 Mohm: vfb at half of vreg} 2360 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 220 0 0 {name=RS W=0.35 L=19770 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 190 0 0 {name=l43 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 200 250 0 0 {name=l44 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 180 220 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {19.8 Mohm: tap at 0.571 in reset} 260 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 220 0 0 {name=MSW L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 190 0 1 {name=l46 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 600 220 0 0 {name=l47 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 640 250 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 220 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {reset switch on vraw level} 680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MK L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l50 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l51 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1060 250 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 220 0 1 {name=l53 sig_type=std_logic lab=vss}
+T {100 nA against the leaker} 1100 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 220 0 0 {name=MPD L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 190 0 1 {name=l54 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1440 220 0 0 {name=l55 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 1480 250 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 220 0 1 {name=l57 sig_type=std_logic lab=vss}
+T {pass gate on without tail current} 1520 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 220 0 0 {name=MPR L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 190 0 1 {name=l58 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1860 220 0 0 {name=l59 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 1900 250 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 220 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {pass gate on in reset: vreg follows vraw} 1940 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 220 0 0 {name=M5 L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 250 0 1 {name=l62 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 2280 220 0 0 {name=l63 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2320 190 0 1 {name=l64 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 2320 220 0 1 {name=l65 sig_type=std_logic lab=vraw}
+T {third of the vfb branch} 2360 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=M6 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l66 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 180 480 0 0 {name=l67 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 480 0 1 {name=l69 sig_type=std_logic lab=vss}
+T {boost above 0.6 of the tail} 260 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 480 0 0 {name=MUR L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 450 0 1 {name=l70 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 600 480 0 0 {name=l71 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 640 510 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 480 0 1 {name=l73 sig_type=std_logic lab=vss}
+T {no lift in reset: pg sits below the tail} 680 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 480 0 0 {name=MUP L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 450 0 1 {name=l74 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l75 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l76 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1060 480 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {lift limited to about 2 uA: no pg overshoot} 1100 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 480 0 0 {name=MQ1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 510 0 1 {name=l78 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1440 480 0 0 {name=l79 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1480 450 0 1 {name=l80 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1480 480 0 1 {name=l81 sig_type=std_logic lab=vraw}
+T {stack gated by ib: weak once biased} 1520 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 480 0 0 {name=MQ2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 510 0 1 {name=l82 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1860 480 0 0 {name=l83 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1900 450 0 1 {name=l84 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1900 480 0 1 {name=l85 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 480 0 0 {name=MQ3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 510 0 1 {name=l86 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2280 480 0 0 {name=l87 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2320 450 0 1 {name=l88 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 2320 480 0 1 {name=l89 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 200 740 0 0 {name=MQ4 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l90 sig_type=std_logic lab=q4}
+C {devices/lab_pin.sym} 180 740 0 0 {name=l91 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 220 710 0 1 {name=l92 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 220 740 0 1 {name=l93 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 620 740 0 0 {name=MQ5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 770 0 1 {name=l94 sig_type=std_logic lab=q5}
+C {devices/lab_pin.sym} 600 740 0 0 {name=l95 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 640 710 0 1 {name=l96 sig_type=std_logic lab=q4}
+C {devices/lab_pin.sym} 640 740 0 1 {name=l97 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 740 0 0 {name=MQ6 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 770 0 1 {name=l98 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 1020 740 0 0 {name=l99 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1060 710 0 1 {name=l100 sig_type=std_logic lab=q5}
+C {devices/lab_pin.sym} 1060 740 0 1 {name=l101 sig_type=std_logic lab=vraw}

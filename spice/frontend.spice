@@ -1,0 +1,19 @@
+* ==============================================================================
+* frontend.spice : daelix-rectifier top level above the leaf cells
+* ==============================================================================
+
+.include supply.spice
+
+.subckt frontend rf vss vraw vreg vref vref_ok por_n test_clk test_data probe sel0 sel1 load_en
+
+* rf to raw rail
+xmult  rf vraw vss multiplier
+xlim   vraw vss limiter
+
+* bias, regulator and reset
+xsup   vraw vreg vref vref_ok ib_load por_h por_n vss supply
+
+* test interface
+xtest  vraw vreg sel0 sel1 load_en por_h ib_load probe test_clk test_data vss testif
+
+.ends frontend
