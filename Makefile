@@ -27,6 +27,50 @@ build/cells/%.spice: cells/%.sch
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# ------------------------------------------------------------------------------
+# Design runs
+# ------------------------------------------------------------------------------
+
+N   ?= 1..5
+IDC ?= 3u
+VDC ?= 1.2
+BENCHES = rf overdrive testmode por quiescent regulation regloop limloop startup
+
+sizing:
+	$(PYTHON) -m daelix.sizing --stages $(N) --idc $(IDC) --vdc $(VDC)
+
+# The alternating match and power search is not built yet; benches/antenna.spice
+# holds the preliminary match from the multiplier's measured input.
+match:
+	@echo "make match: the alternating match and power search is not built yet" >&2
+	@false
+
+typ: all
+	for bench in $(BENCHES); do signoff sim signoff/frontend.toml $$bench --corner tt || exit 1; done
+
+corners: all
+	for corner in tt ss_cold ff_hot; do \
+	    for bench in $(BENCHES); do signoff sim signoff/frontend.toml $$bench --corner $$corner || exit 1; done; \
+	done
+
+mc: all
+	for bench in por regulation; do signoff sim signoff/frontend.toml $$bench --corner tt --samples 30 || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $${JOBS:-4} | tee build/signoff-$$(basename $$config .toml).log; \
+	    tail -1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
 clean:
 	rm -rf build
 

@@ -4,6 +4,14 @@ regloop: regulator loop gain from the closed-loop response at the reference inpu
 * ==============================================================================
 
 .include ../spice/supply.spice
+
+* The logic's leakage stand-in. Keep both device lines identical to the logic
+* level's, so that every bench loads vreg alike.
+.subckt leakage vreg vss
+xleakn  vreg vss  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=260 nf=1 ad=75.4 as=75.4 pd=520.58 ps=520.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xleakp  vss  vreg vreg vreg sky130_fd_pr__pfet_01v8_hvt L=0.15 W=340 nf=1 ad=98.6 as=98.6 pd=680.58 ps=680.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+.ends leakage
+
 .param iload=3e-6
 
 * raw rail forced through the tester's 1 ohm
@@ -24,8 +32,7 @@ xload  ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 
 * tag load and the logic's leakage
 cload  vreg  0    10p
 iload  vreg  0    {iload}
-xlkn   vreg  0 0 0       sky130_fd_pr__nfet_01v8 L=0.15 W=250 nf=1 ad=72.5 as=72.5 pd=500.6 ps=500.6
-xlkp   0 vreg vreg vreg  sky130_fd_pr__pfet_01v8 L=0.15 W=350 nf=1 ad=101.5 as=101.5 pd=700.6 ps=700.6
+xleak  vreg  0    leakage
 cpor   por_n 0    5f
 
 .nodeset v(por_h)=0

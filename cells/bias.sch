@@ -107,3 +107,19 @@ C {devices/lab_pin.sym} 1900 250 0 1 {name=l62 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 1860 220 0 0 {name=l63 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 1900 190 0 1 {name=l64 sig_type=std_logic lab=k3}
 C {devices/lab_pin.sym} 1900 220 0 1 {name=l65 sig_type=std_logic lab=vraw}
+C {devices/capa.sym} 200 480 0 0 {name=cw_ngate m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 450 2 0 {name=lcw_ngate_p lab=ngate}
+C {devices/lab_pin.sym} 200 510 2 0 {name=lcw_ngate_m lab=vss}
+T {wire estimate} 230 470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 480 0 0 {name=cw_pgate m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 450 2 0 {name=lcw_pgate_p lab=pgate}
+C {devices/lab_pin.sym} 500 510 2 0 {name=lcw_pgate_m lab=vss}
+T {wire estimate} 530 470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 480 0 0 {name=cw_su m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 450 2 0 {name=lcw_su_p lab=su}
+C {devices/lab_pin.sym} 800 510 2 0 {name=lcw_su_m lab=vss}
+T {wire estimate} 830 470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 480 0 0 {name=cw_sg m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 450 2 0 {name=lcw_sg_p lab=sg}
+C {devices/lab_pin.sym} 1100 510 2 0 {name=lcw_sg_m lab=vss}
+T {wire estimate} 1130 470 0 0 0.2 0.2 {}

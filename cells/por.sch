@@ -127,3 +127,27 @@ C {devices/lab_pin.sym} 640 510 0 1 {name=l77 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l78 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 640 450 0 1 {name=l79 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 640 480 0 1 {name=l80 sig_type=std_logic lab=vraw}
+C {devices/capa.sym} 200 740 0 0 {name=cw_co m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 710 2 0 {name=lcw_co_p lab=co}
+C {devices/lab_pin.sym} 200 770 2 0 {name=lcw_co_m lab=vss}
+T {wire estimate} 230 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 740 0 0 {name=cw_nd m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 710 2 0 {name=lcw_nd_p lab=nd}
+C {devices/lab_pin.sym} 500 770 2 0 {name=lcw_nd_m lab=vss}
+T {wire estimate} 530 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 740 0 0 {name=cw_tail m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 710 2 0 {name=lcw_tail_p lab=tail}
+C {devices/lab_pin.sym} 800 770 2 0 {name=lcw_tail_m lab=vss}
+T {wire estimate} 830 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 740 0 0 {name=cw_mid m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 710 2 0 {name=lcw_mid_p lab=mid}
+C {devices/lab_pin.sym} 1100 770 2 0 {name=lcw_mid_m lab=vss}
+T {wire estimate} 1130 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 740 0 0 {name=cw_off m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1400 710 2 0 {name=lcw_off_p lab=off}
+C {devices/lab_pin.sym} 1400 770 2 0 {name=lcw_off_m lab=vss}
+T {wire estimate} 1430 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 740 0 0 {name=cw_ib m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 710 2 0 {name=lcw_ib_p lab=ib}
+C {devices/lab_pin.sym} 1700 770 2 0 {name=lcw_ib_m lab=vss}
+T {wire estimate} 1730 730 0 0 0.2 0.2 {}

@@ -103,11 +103,11 @@ C {devices/lab_pin.sym} 1480 250 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 220 0 1 {name=l57 sig_type=std_logic lab=vss}
 T {pass gate on without tail current} 1520 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 220 0 0 {name=MPR L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 190 0 1 {name=l58 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1900 190 0 1 {name=l58 sig_type=std_logic lab=pz}
 C {devices/lab_pin.sym} 1860 220 0 0 {name=l59 sig_type=std_logic lab=por_h}
 C {devices/lab_pin.sym} 1900 250 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 220 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {pass gate on in reset: vreg follows vraw} 1940 150 0 0 0.2 0.2 {}
+T {Miller node held in reset: pg near 0, no charge left at release} 1940 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 220 0 0 {name=M5 L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 250 0 1 {name=l62 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 2280 220 0 0 {name=l63 sig_type=std_logic lab=nd}
@@ -163,3 +163,35 @@ C {devices/lab_pin.sym} 1060 770 0 1 {name=l98 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 1020 740 0 0 {name=l99 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1060 710 0 1 {name=l100 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 1060 740 0 1 {name=l101 sig_type=std_logic lab=vraw}
+C {devices/capa.sym} 200 1000 0 0 {name=cw_pg m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 970 2 0 {name=lcw_pg_p lab=pg}
+C {devices/lab_pin.sym} 200 1030 2 0 {name=lcw_pg_m lab=vss}
+T {wire estimate} 230 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1000 0 0 {name=cw_pz m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 970 2 0 {name=lcw_pz_p lab=pz}
+C {devices/lab_pin.sym} 500 1030 2 0 {name=lcw_pz_m lab=vss}
+T {wire estimate} 530 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1000 0 0 {name=cw_nd m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 970 2 0 {name=lcw_nd_p lab=nd}
+C {devices/lab_pin.sym} 800 1030 2 0 {name=lcw_nd_m lab=vss}
+T {wire estimate} 830 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1000 0 0 {name=cw_tail m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 970 2 0 {name=lcw_tail_p lab=tail}
+C {devices/lab_pin.sym} 1100 1030 2 0 {name=lcw_tail_m lab=vss}
+T {wire estimate} 1130 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1000 0 0 {name=cw_up m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1400 970 2 0 {name=lcw_up_p lab=up}
+C {devices/lab_pin.sym} 1400 1030 2 0 {name=lcw_up_m lab=vss}
+T {wire estimate} 1430 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1000 0 0 {name=cw_off m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 970 2 0 {name=lcw_off_p lab=off}
+C {devices/lab_pin.sym} 1700 1030 2 0 {name=lcw_off_m lab=vss}
+T {wire estimate} 1730 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 1000 0 0 {name=cw_ib m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 970 2 0 {name=lcw_ib_p lab=ib}
+C {devices/lab_pin.sym} 2000 1030 2 0 {name=lcw_ib_m lab=vss}
+T {wire estimate} 2030 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 1000 0 0 {name=cw_vsw m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2300 970 2 0 {name=lcw_vsw_p lab=vsw}
+C {devices/lab_pin.sym} 2300 1030 2 0 {name=lcw_vsw_m lab=vss}
+T {wire estimate} 2330 990 0 0 0.2 0.2 {}

@@ -1,0 +1,51 @@
+* ==============================================================================
+* rf.spice : whole circuit at -6 dBm and 3 uA, settled
+* ==============================================================================
+
+.include ../spice/frontend.spice
+.include logic.spice
+.include antenna.spice
+
+.param pav_dbm = -6
+.param iload   = 3e-6
+.param vraw0   = 1.40
+
+* ------------------------------------------------------------------------------
+* Antenna, die and tester
+* ------------------------------------------------------------------------------
+
+xant    rf  0  antenna
+xdut    rf  0  vraw  vreg  vref_die  vref_ok  por_n  test_clk  test_data  probe  sel0  sel1  load_en  frontend
+xlogic  vreg  0  por_n  test_clk  test_data  sel0  sel1  load_en  logic
+
+* die storage
+cstore  vraw  0  20p
+
+vref    vref_src  0  {vref}
+rref    vref_src  vref_die  10k
+vok     ok_src  0  1.2
+rok     ok_src  vref_ok  10k
+
+rclk    test_clk   0  50
+rdata   test_data  0  50
+rprobe  probe  0  1meg
+cprobe  probe  0  10p
+
+* tag load
+cvreg   vreg  0  10p
+iload   vreg  0  {iload}
+
+* Start near the operating point with the reset asserted, so that the
+* controller sees a real release. The pumps start from the op point.
+.ic v(vraw)={vraw0} v(vreg)=0.95 v(por_n)=0
+
+.control
+save v(vraw) v(vreg) v(por_n)
+tran 27.3p 10u 0 27.3p
+linearize v(vraw) v(vreg) v(por_n)
+wrdata rf_tail.txt v(vraw) v(vreg) v(por_n)
+meas tran vraw_min min v(vraw) from=1u to=10u
+meas tran vraw_peak max v(vraw) from=1u to=10u
+echo "vraw_low = $&vraw_min"
+echo "vraw_high = $&vraw_peak"
+.endc

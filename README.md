@@ -1,0 +1,60 @@
+# daelix-rectifier
+
+daelix-rectifier is the RF power front end of a passive 915 MHz UHF tag die in SKY130. A class-C MOS voltage multiplier turns the antenna's power into a raw rail, a shunt limiter keeps that rail below 1.95 V, a series regulator makes the tag's 1.2 V rail at 3 uA, and a power-on reset releases the tag's logic once that rail is valid. With the RF off, a wafer tester forces the raw rail, unlocks test mode through a serial sequence on two pins, reads the raw rail, the regulated rail or ground on a probe pad and switches a 3 uA test load.
+
+## 1. Block diagram
+
+```
+ antenna -- rf --[multiplier]--+-- vraw --+-----------+-------------+
+                               |          |           |             |
+                          20 pF storage [limiter]  [bias]--[regulator]-- vreg -- tag logic, 3 uA
+                                                      |      vfb | vtap
+ vref 0.6 V, vref_ok ---------------------------------+----------[por]-- por_n
+ test_clk, test_data --[testmode]--sel, load_en--[testif]-- probe
+```
+
+## 2. Cells
+
+The leaf cells are xschem schematics in cells/, joined by hand-written SPICE in spice/.
+
+| Cell | Ports | Circuit |
+|---|---|---|
+| multiplier | rf vraw vss | two-stage Dickson of diode-connected nfet_03v3_nvt, cap_mim_m3_1 pumps, chosen by `make sizing` |
+| limiter | vraw vss | diode-connected pfet_01v8_lvt stack into res_high_po, gating an nfet_01v8 shunt |
+| bias | vraw ib_ota ib_por ib_load vss | beta-multiplier current reference with start-up |
+| regulator | vraw vreg vref ib vfb vtap por_h vss | five-transistor OTA, pfet_01v8 pass device, Miller capacitor, switched res_high_po divider |
+| por | vraw vreg vtap vref vref_ok ib por_h por_n vss | comparator whose hysteresis comes from the switched divider segment |
+| testif | vraw vreg sel0 sel1 load_en por_h ib_load probe test_clk test_data vss | level shifters, three-channel transmission-gate mux, switched 3 uA sink, pin pull-downs |
+| testmode | test_clk test_data por_n sel[1:0] load_en | SystemVerilog controller, 29 flip-flops |
+
+The top cell `frontend` has the ports rf, vss, vraw, vreg, vref, vref_ok, por_n, test_clk, test_data, probe, sel0, sel1 and load_en. The input vref_ok is the bandgap's ready flag; the reset stays asserted until it is high.
+
+## 3. Results
+
+The table below gives the figures of the first circuit, each from `signoff sim signoff/frontend.toml BENCH --corner CORNER` on the schematic netlists that xschem writes under build/cells/. Figures not yet met are listed in signoff/pending with their reasons.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| regulation.vreg (V) | 1.191 | 1.190 | 1.189 | 1.14 to 1.26 |
+| por.vrise (V) | 1.046 | 1.047 | 1.040 | 1.00 to 1.10 |
+| por.hyst_mv (mV) | 58.2 | 48.1 | 58.0 | at least 40 |
+| quiescent.iq_ua (uA, vraw 1.4 V) | 1.067 | | | at most 1.5 at tt |
+| regloop.pm_deg, no load (deg) | 71.7 | 72.4 | 114 | at least 45 |
+| limloop.pm_deg, 10 uA (deg) | 79.1 | 76.9 | 82.8 | at least 45 |
+| limloop.vclamp_1m (V) | 1.862 | 2.351 | 1.312 | at most 1.85 (own) |
+
+The whole circuit's run time is given in section 5.
+
+## 4. Use
+
+The project needs the `signoff` command of this machine, which judges every row of signoff/frontend.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+Set up and run the whole check (netlists, logic image, pytest, then `signoff run` on every configuration in signoff/):
+
+    .ci/run
+
+Run the tests alone with `make test`. Other targets are `make sizing N=1..5 IDC=3u VDC=1.2`, `make typ`, `make corners` and `make mc`. The target `make match` is not built yet.
+
+## 5. Whole-circuit run time
+
+The first rf run (`signoff sim signoff/frontend.toml rf --corner tt`, 10 us of RF with a 27.3 ps maximum step and the controller in d_cosim) had not finished after its 25 minute limit. One RF microsecond of the whole circuit therefore takes more than 150 CPU seconds on one core, five times the plan's estimate, and the rf rows stand in signoff/pending until the run is shortened.

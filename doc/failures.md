@@ -1,0 +1,37 @@
+# Design failures
+
+Each note gives what failed, its cause and its fix.
+
+## Multiplier and sizing
+
+1. The reference's closed form of the first-harmonic current (Bergeret et al., Modeling and Design of CMOS UHF Voltage Multiplier for RFID, Section II, equation 10) as printed gives efficiencies above one at small conduction angles. Integrating its equation 8 gives 2 pi in the denominator, not 4 pi. The sizing uses the integral, and a test holds it to quadrature.
+2. Sized at the lowest input power (3/0.9 um native diodes, two stages), the multiplier saw 4.6 V reverse on its first diode at +10 dBm, because the square law overstates the current at high drive. Sizes were held to 0.75 of the rating, which gave 7/0.9 um. The overdrive stress is still over the rating and stays open.
+3. Native diodes with bulks on their sources delivered negative current, from reverse leakage. Bulks went to vss, where body effect cuts the leakage.
+4. In the diode characterisation a negative sweep forward-biased the drain junction and read milliamperes. Reverse copies now put gate, source and bulk on the anode.
+
+## Limiter
+
+5. The limiter without gain has a soft knee of about 0.4 V from 50 nA to 1 mA, and its thresholds spread by about 1.3 V over the corners, so it misses both the ss_cold clamp and the ff_hot leakage. This is still open.
+
+## Bias, regulator and reset
+
+6. pfet_01v8 needs 1.08 V at 25 nA at ss_cold, so the bias and comparators could not run from 1.0 V. Their mirrors use pfet_01v8_lvt (0.66 V).
+7. A start-up leaker gated by the reference's own NMOS gate stalled at ss_cold, where that gate reached 0.4 V at 10 pA and shut the leaker off. The leaker is now switched off by a mirror-driven latch node with a hold capacitor.
+8. A 32-device leaker of L 20 um charged its own gate capacitance in about 100 us and the reference never started. A short four-device LVT stack replaced it.
+9. Narrow devices in the overshoot comparator (W 0.5 and 0.75 um) made it fire at rest and pulled vreg to 1.168 V. A W 2 / L 6 copy and a unit sink fixed it.
+10. The regulator had 31 degrees of phase margin at no load, because 0.25 uA through the pass device put the output pole near crossover. A 300 kohm nulling resistor in series with the Miller capacitor gave at least 68 degrees.
+11. Forcing the pass gate low in reset made the OTA's reference-side input conduct backwards, which fired the overshoot path into the pull-down (a 14 uA crowbar at ff_hot, and no release). The overshoot path is held off while por_h is high.
+12. A diode-stack clamp on the pass gate collapsed below a raw rail of about 1.6 V and pinned the gate at 0.55 V. It was removed.
+13. At ss_cold the tap settled over microseconds after the switch opened while vreg sagged 30 mV, so the reset re-asserted early (18 mV hysteresis). The pass device went from W 40 to W 100 um (48 mV).
+14. A measure named vreg shadowed the node vector in ngspice and corrupted later measures. Figures are now echoed from other names.
+15. At ss_cold with a 1 us raw-rail ramp, vreg follows vraw to 1.30 V in reset, then falls below 1.0 V after release with por_n already high. This is still open.
+
+## Test interface and controller
+
+16. Devices of L 20 um gave NaN currents at ss and -40 C with zero bias, and the transient operating point failed. Lengths are kept at 16 um or below, with longer devices made as series stacks.
+17. An NMOS-only switch in the reference branch of the test load could not pass 100 nA at ss_cold and gave a 0.40 uA load. A transmission gate replaced it.
+18. A long PMOS load switch biased from vraw passed only 1.1 uA at tt. A 2/0.15 um PMOS on a vreg well replaced it.
+19. With a 1 ps time unit, the co-simulated controller reported time reversal when ngspice stepped back, which voided the run. The co-simulation image runs on 100 ns ticks.
+20. The pin pull-downs drew 537 nA at 1.2 V with two devices in series. Four in series draw 265 nA.
+21. Icarus reports a concatenation passed to $isunknown as unknown, which gave false failures in the logic testbench. The testbench passes a variable.
+22. A full-width standard-threshold stand-in for the controller's leakage drew 5.9 uA at ff_hot, about 360 times the kit cells' own figure. The stand-in uses pfet_01v8_hvt, as the cells do.
