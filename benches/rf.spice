@@ -41,11 +41,11 @@ iload   vreg  0  {iload}
 
 .control
 save v(vraw) v(vreg) v(por_n)
-tran 27.3p 10u 0 27.3p
+tran 27.3p 4u 0 27.3p
 linearize v(vraw) v(vreg) v(por_n)
 wrdata rf_tail.txt v(vraw) v(vreg) v(por_n)
-meas tran vraw_min min v(vraw) from=1u to=10u
-meas tran vraw_peak max v(vraw) from=1u to=10u
+meas tran vraw_min min v(vraw) from=1u to=4u
+meas tran vraw_peak max v(vraw) from=1u to=4u
 echo "vraw_low = $&vraw_min"
 echo "vraw_high = $&vraw_peak"
 .endc

@@ -1,0 +1,80 @@
+.. ==============================================================================
+.. design_review.rst : review findings on the plan and their cover
+.. ==============================================================================
+
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. Each finding below is a failing case
+worked through the plan, with its severity, the fix taken and the run that covers it. Later cases came from a
+second reading of the plan and the specification.
+
+1. Findings on the plan
+-----------------------
+
+The table below lists the findings of the first review.
+
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| No | Failing case                                                 | Severity  | Fix                                                        | Covered by                            |
++====+==============================================================+===========+============================================================+=======================================+
+| 1  | Multiplier sized for 3 uA only, while the raw rail also     | high      | Sizing also at 4.2 uA and 1.2 V, body-effect shift printed | sizing table, efficiency (pending)    |
+|    | feeds bias, OTA, divider and reset (about 4.2 uA)            |           | beside the table                                           |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 2  | A threshold-set limiter knee moves 0.45 to 0.7 V over        | high      | Stack and PMOS type chosen for the window, gain stage      | limloop clamp rows, vraw_limit        |
+|    | temperature, so ss_cold clamps high or ff_hot leaks          |           | before the shunt (still open)                              | (pending)                             |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 3  | The +10 dBm row was run from a settled state, never from     | medium    | Overdrive bench from all-zero nodes, RF stepped on         | overdrive.vraw_max                    |
+|    | RF onset, so the shunt's lag was not seen                    |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 4  | Multiplier diodes see more than their rating at +10 dBm      | high      | Largest device voltage printed and held to the rating,     | device_stress, rf_peak (pending)      |
+|    | while the DC rail is clamped                                 |           | stress as a sizing constraint                              |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 5  | An output capacitor cannot stabilise the regulator within    | high      | Miller capacitor of 9.8 pF with a nulling resistor         | regulator_stability                   |
+|    | the start-up time                                            |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 6  | A short RF run that starts high reads a passing value before | high      | Final value from two slopes, no figure when the correction | rf rows, tests/test_settle.py         |
+|    | the rail has settled                                         |           | exceeds 20 mV or the time constants differ by 20%          |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 7  | Bisection power search and the match overrun the CI time     | medium    | Threshold-state search, match outside CI, return-loss goal | efficiency (pending), goal rl_db      |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 8  | An unbiased reset comparator lets por_n follow vreg at low   | high      | Comparator and pass gate default to reset and on without   | por rows, reset_while_low             |
+|    | supply and still reads a passing hysteresis                  |           | tail current, LVT mirrors work from 1.0 V at ss_cold       |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 9  | The controller never saw a reset in the whole-circuit        | medium    | Benches start with the reset asserted, testmode ramps vraw | testmode, rf                          |
+|    | benches, so its outputs stayed unknown                       |           | from 0, unknown outputs drive mid-rail                     |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 10 | A probe channel on vfb loads the divider and breaks          | medium    | Channel 3 is vss                                           | testmode                              |
+|    | regulation                                                   |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 11 | The reset synchroniser eats the first clocks of the key, and | low       | Four idle clocks, start-bit frames, idle resynchronisation | tb/testmode_tb.sv (logic_sim pending) |
+|    | a slipped frame cannot recover                               |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 12 | The co-simulated logic draws no leakage at ff_hot            | medium    | Off NMOS and PMOS stand-in on vreg in every bench          | rf, testmode                          |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 13 | At -6 dBm the raw rail sits on the limiter, so the agreement | medium    | Agreement also compares the multiplier current into 1.2 V  | agreement (pending)                   |
+|    | row checks only the limiter                                  |           | at -10 dBm                                                 |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 14 | The tester's current into the clamp at 1.95 V drops 10 to    | low       | Probe error taken at the die's vraw node                   | testmode                              |
+|    | 18 mV in the tester's 1 ohm                                  |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+
+2. Later cases
+--------------
+
+The table below lists the cases of the second reading and where each stands.
+
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| No | Failing case                                                 | Severity  | Fix                                                        | Covered by                            |
++====+==============================================================+===========+============================================================+=======================================+
+| 1  | A signed probe error lets a dead mux (-1300 mV) or a lossy   | high      | probe_err_mv is a magnitude; a planted current of either   | probe_accuracy                        |
+|    | switch pass a maximum-only row                               |           | sign into the probe fails the row                          |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 2  | After release the slewing OTA leaves vreg near vraw for many | high      | Overshoot comparator lifts the pass gate when vreg exceeds | vreg_overshoot                        |
+|    | microseconds                                                 |           | its target                                                 |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 3  | With the bandgap still rising, vreg regulates low and the    | high      | Reset held asserted until the bandgap's vref_ok is high    | reset_reference_late                  |
+|    | tap comparator releases the reset below 1.00 V               |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 4  | The 3 uA test load had no bias connection and was never      | medium    | ib_load from the bias mirrored in testif, load switched on | test_load_on, test_load_off           |
+|    | measured                                                     |           | and off by command in the testmode bench                   |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
