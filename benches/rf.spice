@@ -10,6 +10,9 @@
 .param iload   = 3e-6
 .param vraw0   = 1.40
 
+* The pumps' step control sets the run time, and 1e-3 halves it.
+.option reltol=1e-3
+
 * ------------------------------------------------------------------------------
 * Antenna, die and tester
 * ------------------------------------------------------------------------------
@@ -40,6 +43,7 @@ iload   vreg  0  {iload}
 .ic v(vraw)={vraw0} v(vreg)=0.95 v(por_n)=0
 
 .control
+set num_threads=1
 save v(vraw) v(vreg) v(por_n)
 tran 27.3p 4u 0 27.3p
 linearize v(vraw) v(vreg) v(por_n)

@@ -10,6 +10,10 @@ testmode : probe and test load through the unlocked controller, RF off
 .param vtest = 1.2
 .param tramp = 10u
 
+* The sink's series stacks stall the step control at reltol 1e-4 when the load
+* switches on at ff_hot, so this deck runs at 1e-3 (about 1 mV on the probe).
+.option reltol=1e-3
+
 * ------------------------------------------------------------------------------
 * Tester
 * ------------------------------------------------------------------------------
