@@ -11,7 +11,7 @@ Each note gives what failed, its cause and its fix.
 
 ## Limiter
 
-5. The limiter without gain has a soft knee of about 0.4 V from 50 nA to 1 mA, and its thresholds spread by about 1.3 V over the corners, so it misses both the ss_cold clamp and the ff_hot leakage. This is still open.
+5. The limiter without gain had a soft knee of about 0.4 V from 50 nA to 1 mA, and its thresholds spread by about 1.3 V over the corners, so it missed both the ss_cold clamp and the ff_hot leakage. It was redesigned as a five-device NMOS sense chain into an inverting gain stage that drives a PMOS shunt. The limloop bench then gave 1.40 to 1.73 V at 1 uA and 1.55 to 1.79 V at 1 mA over the three corners.
 
 ## Bias, regulator and reset
 
@@ -35,3 +35,9 @@ Each note gives what failed, its cause and its fix.
 20. The pin pull-downs drew 537 nA at 1.2 V with two devices in series. Four in series draw 265 nA.
 21. Icarus reports a concatenation passed to $isunknown as unknown, which gave false failures in the logic testbench. The testbench passes a variable.
 22. A full-width standard-threshold stand-in for the controller's leakage drew 5.9 uA at ff_hot, about 360 times the kit cells' own figure. The stand-in uses pfet_01v8_hvt, as the cells do.
+
+## Benches
+
+23. The testmode bench stopped with a time step too small at ff_hot and 1.3 V, in the test load's series diode stack, as the load switched on. The deck runs at reltol 1e-3, which leaves about 1 mV of resolution on the probe figure.
+24. The rf deck lacked `set num_threads=1`, so ngspice ran on two threads and the CPU time per RF microsecond was misread. Every deck now sets it.
+25. With vraw forced from 0 to 1.95 V in 10 us, vreg followed vraw to 1.92 V because the pass gate slewed at about 40 mV/us. The gate then overshot, vreg sagged below the release level, and test mode was lost before the load frame. This is still open and stands in the pending list under probe_accuracy and test_load_on.
