@@ -127,6 +127,14 @@ C {devices/lab_pin.sym} 640 510 0 1 {name=l77 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l78 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 640 450 0 1 {name=l79 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 640 480 0 1 {name=l80 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 480 0 0 {name=COFF model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 450 0 0 {name=l81 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 1040 510 0 0 {name=l82 sig_type=std_logic lab=vraw}
+T {20 fF: off follows a fast vraw ramp} 1100 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 480 0 0 {name=CH model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 450 0 0 {name=l83 sig_type=std_logic lab=por_h}
+C {devices/lab_pin.sym} 1460 510 0 0 {name=l84 sig_type=std_logic lab=vraw}
+T {55 fF: por_h follows vraw before the NAND can pull up} 1520 410 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 740 0 0 {name=cw_co m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 710 2 0 {name=lcw_co_p lab=co}
 C {devices/lab_pin.sym} 200 770 2 0 {name=lcw_co_m lab=vss}
