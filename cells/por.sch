@@ -131,10 +131,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 480 0 0 {name=COFF model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1040 450 0 0 {name=l81 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 1040 510 0 0 {name=l82 sig_type=std_logic lab=vraw}
 T {20 fF: off follows a fast vraw ramp} 1100 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 480 0 0 {name=CH model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 450 0 0 {name=l83 sig_type=std_logic lab=por_h}
-C {devices/lab_pin.sym} 1460 510 0 0 {name=l84 sig_type=std_logic lab=vraw}
-T {55 fF: por_h follows vraw before the NAND can pull up} 1520 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 480 0 0 {name=M1B L=2 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 450 0 1 {name=l83 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1440 480 0 0 {name=l84 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1480 510 0 1 {name=l85 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 1480 480 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {three times M1 once released: about 35 mV of hysteresis at vtap} 1520 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 480 0 0 {name=MH L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 450 0 1 {name=l87 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 1860 480 0 0 {name=l88 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 1900 510 0 1 {name=l89 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1900 480 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {switched in by co: the comparator holds its decision} 1940 410 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 740 0 0 {name=cw_co m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 710 2 0 {name=lcw_co_p lab=co}
 C {devices/lab_pin.sym} 200 770 2 0 {name=lcw_co_m lab=vss}
@@ -159,3 +167,7 @@ C {devices/capa.sym} 1700 740 0 0 {name=cw_ib m=1 value=3f footprint=1206 device
 C {devices/lab_pin.sym} 1700 710 2 0 {name=lcw_ib_p lab=ib}
 C {devices/lab_pin.sym} 1700 770 2 0 {name=lcw_ib_m lab=vss}
 T {wire estimate} 1730 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 740 0 0 {name=cw_hs m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 710 2 0 {name=lcw_hs_p lab=hs}
+C {devices/lab_pin.sym} 2000 770 2 0 {name=lcw_hs_m lab=vss}
+T {wire estimate} 2030 730 0 0 0.2 0.2 {}

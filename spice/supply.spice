@@ -8,7 +8,7 @@
 xbias  vraw ib_ota ib_por ib_load vss                       bias
 
 * regulator
-xreg   vraw vreg vref ib_ota vfb vtap por_h vss             regulator
+xreg   vraw vreg vref ib_ota vfb vtap vss                   regulator
 
 * power-on reset
 xpor   vraw vreg vtap vref vref_ok ib_por por_h por_n vss   por
