@@ -96,34 +96,34 @@ C {devices/lab_pin.sym} 640 190 0 1 {name=l53 sig_type=std_logic lab=por_n}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l54 sig_type=std_logic lab=por_h}
 C {devices/lab_pin.sym} 640 250 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 220 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MQ1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MQ1 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 250 0 1 {name=l57 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l58 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1060 190 0 1 {name=l59 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 1060 220 0 1 {name=l60 sig_type=std_logic lab=vraw}
-T {stack gated by ib: weak once biased} 1100 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 220 0 0 {name=MQ2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+T {eight L 15 devices gated by ib: weak once biased} 1100 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 220 0 0 {name=MQ2 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 250 0 1 {name=l61 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1440 220 0 0 {name=l62 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1480 190 0 1 {name=l63 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1480 220 0 1 {name=l64 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 220 0 0 {name=MQ3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 220 0 0 {name=MQ3 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 250 0 1 {name=l65 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 1860 220 0 0 {name=l66 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1900 190 0 1 {name=l67 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1900 220 0 1 {name=l68 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MQ4 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MQ4 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 250 0 1 {name=l69 sig_type=std_logic lab=q4}
 C {devices/lab_pin.sym} 2280 220 0 0 {name=l70 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2320 190 0 1 {name=l71 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 2320 220 0 1 {name=l72 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MQ5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MQ5 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l73 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l74 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l75 sig_type=std_logic lab=q4}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l76 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 620 480 0 0 {name=MQ6 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 510 0 1 {name=l77 sig_type=std_logic lab=off}
+C {sky130_fd_pr/pfet_01v8.sym} 620 480 0 0 {name=MQ6 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 510 0 1 {name=l77 sig_type=std_logic lab=q6}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l78 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 640 450 0 1 {name=l79 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 640 480 0 1 {name=l80 sig_type=std_logic lab=vraw}
@@ -143,6 +143,16 @@ C {devices/lab_pin.sym} 1860 480 0 0 {name=l88 sig_type=std_logic lab=co}
 C {devices/lab_pin.sym} 1900 510 0 1 {name=l89 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1900 480 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {switched in by co: the comparator holds its decision} 1940 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 480 0 0 {name=MQ7 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 510 0 1 {name=l91 sig_type=std_logic lab=q7}
+C {devices/lab_pin.sym} 2280 480 0 0 {name=l92 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2320 450 0 1 {name=l93 sig_type=std_logic lab=q6}
+C {devices/lab_pin.sym} 2320 480 0 1 {name=l94 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 740 0 0 {name=MQ8 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 770 0 1 {name=l95 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 2280 740 0 0 {name=l96 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2320 710 0 1 {name=l97 sig_type=std_logic lab=q7}
+C {devices/lab_pin.sym} 2320 740 0 1 {name=l98 sig_type=std_logic lab=vraw}
 C {devices/capa.sym} 200 740 0 0 {name=cw_co m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 710 2 0 {name=lcw_co_p lab=co}
 C {devices/lab_pin.sym} 200 770 2 0 {name=lcw_co_m lab=vss}

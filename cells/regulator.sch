@@ -94,163 +94,173 @@ C {devices/lab_pin.sym} 1020 220 0 0 {name=l50 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 1060 250 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 220 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {Miller node low without tail current} 1100 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 220 0 0 {name=MQ1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 220 0 0 {name=MQ1 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 190 0 1 {name=l53 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 1440 220 0 0 {name=l54 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1480 250 0 1 {name=l55 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1480 220 0 1 {name=l56 sig_type=std_logic lab=vraw}
-T {stack gated by ib: weak once biased} 1520 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 220 0 0 {name=MQ2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+T {eight L 15 devices gated by ib: weak once biased} 1520 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 220 0 0 {name=MQ2 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 190 0 1 {name=l57 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1860 220 0 0 {name=l58 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1900 250 0 1 {name=l59 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1900 220 0 1 {name=l60 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MQ3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MQ3 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 190 0 1 {name=l61 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2280 220 0 0 {name=l62 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2320 250 0 1 {name=l63 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 2320 220 0 1 {name=l64 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MQ4 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=MQ4 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l65 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l66 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l67 sig_type=std_logic lab=q4}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l68 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 620 480 0 0 {name=MQ5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 480 0 0 {name=MQ5 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 450 0 1 {name=l69 sig_type=std_logic lab=q4}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l70 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 640 510 0 1 {name=l71 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 640 480 0 1 {name=l72 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=MQ6 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=MQ6 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 450 0 1 {name=l73 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 1020 480 0 0 {name=l74 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1060 510 0 1 {name=l75 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l75 sig_type=std_logic lab=q6}
 C {devices/lab_pin.sym} 1060 480 0 1 {name=l76 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 480 0 0 {name=M5 L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1480 450 0 1 {name=l77 sig_type=std_logic lab=vraw}
-C {devices/lab_pin.sym} 1440 480 0 0 {name=l78 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1480 510 0 1 {name=l79 sig_type=std_logic lab=up}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 480 0 0 {name=MQ7 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 450 0 1 {name=l77 sig_type=std_logic lab=q6}
+C {devices/lab_pin.sym} 1440 480 0 0 {name=l78 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1480 510 0 1 {name=l79 sig_type=std_logic lab=q7}
 C {devices/lab_pin.sym} 1480 480 0 1 {name=l80 sig_type=std_logic lab=vraw}
-T {copy of the vfb branch} 1520 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 480 0 0 {name=M6 L=4 W=1.05 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 450 0 1 {name=l81 sig_type=std_logic lab=up}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 480 0 0 {name=MQ8 L=15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 450 0 1 {name=l81 sig_type=std_logic lab=q7}
 C {devices/lab_pin.sym} 1860 480 0 0 {name=l82 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1900 510 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1900 480 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {onset near 1.22 V, clear of rest} 1940 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 480 0 0 {name=MD L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 450 0 1 {name=l85 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 2280 480 0 0 {name=l86 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 2320 510 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2320 480 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {takes the excess only} 2360 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=MNO L=0.5 W=4.62 nf=11 ad=1.3398 as=1.3398 pd=15.62 ps=15.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 710 0 1 {name=l89 sig_type=std_logic lab=bd}
-C {devices/lab_pin.sym} 180 740 0 0 {name=l90 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l91 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 1900 510 0 1 {name=l83 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 1900 480 0 1 {name=l84 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 480 0 0 {name=M5 L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 450 0 1 {name=l85 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 2280 480 0 0 {name=l86 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2320 510 0 1 {name=l87 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 2320 480 0 1 {name=l88 sig_type=std_logic lab=vraw}
+T {copy of the vfb branch} 2360 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=M6 L=4 W=1.05 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 710 0 1 {name=l89 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 180 740 0 0 {name=l90 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 740 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {eleven fingers of MD} 260 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 740 0 0 {name=MLU L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 710 0 1 {name=l93 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 600 740 0 0 {name=l94 sig_type=std_logic lab=ib}
+T {onset near 1.22 V, clear of rest} 260 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 740 0 0 {name=MD L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 710 0 1 {name=l93 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 600 740 0 0 {name=l94 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 640 770 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 740 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {one unit: lift at most 1.2 uA} 680 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 740 0 0 {name=MPB L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 710 0 1 {name=l97 sig_type=std_logic lab=vraw}
-C {devices/lab_pin.sym} 1020 740 0 0 {name=l98 sig_type=std_logic lab=bd}
-C {devices/lab_pin.sym} 1060 770 0 1 {name=l99 sig_type=std_logic lab=bd}
-C {devices/lab_pin.sym} 1060 740 0 1 {name=l100 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 740 0 0 {name=MPO L=0.5 W=20 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 710 0 1 {name=l101 sig_type=std_logic lab=vraw}
-C {devices/lab_pin.sym} 1440 740 0 0 {name=l102 sig_type=std_logic lab=bd}
-C {devices/lab_pin.sym} 1480 770 0 1 {name=l103 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1480 740 0 1 {name=l104 sig_type=std_logic lab=vraw}
-T {20 fingers of MPB} 1520 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 740 0 0 {name=MPL L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1900 710 0 1 {name=l105 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1860 740 0 0 {name=l106 sig_type=std_logic lab=pz}
-C {devices/lab_pin.sym} 1900 770 0 1 {name=l107 sig_type=std_logic lab=pz}
+T {takes the excess only} 680 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 740 0 0 {name=MNO L=0.5 W=4.62 nf=11 ad=1.3398 as=1.3398 pd=15.62 ps=15.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 710 0 1 {name=l97 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 1020 740 0 0 {name=l98 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 1060 770 0 1 {name=l99 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 1060 740 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {eleven fingers of MD} 1100 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 740 0 0 {name=MLU L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 710 0 1 {name=l101 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 1440 740 0 0 {name=l102 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1480 770 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 740 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {one unit: lift at most 1.2 uA} 1520 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 740 0 0 {name=MPB L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 710 0 1 {name=l105 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1860 740 0 0 {name=l106 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 1900 770 0 1 {name=l107 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1900 740 0 1 {name=l108 sig_type=std_logic lab=vraw}
-T {stops the lift once the pass device is off} 1940 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 740 0 0 {name=M7 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 740 0 0 {name=MPO L=0.5 W=20 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 710 0 1 {name=l109 sig_type=std_logic lab=vraw}
-C {devices/lab_pin.sym} 2280 740 0 0 {name=l110 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 2320 770 0 1 {name=l111 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2280 740 0 0 {name=l110 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 2320 770 0 1 {name=l111 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2320 740 0 1 {name=l112 sig_type=std_logic lab=vraw}
-T {half of the vfb branch} 2360 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M8 L=4 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 970 0 1 {name=l113 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l114 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 1000 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {onset near 1.15 V} 260 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=MDP L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+T {20 fingers of MPB} 2360 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MPL L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 1 {name=l113 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l114 sig_type=std_logic lab=pz}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l115 sig_type=std_logic lab=pz}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=l116 sig_type=std_logic lab=vraw}
+T {stops the lift once the pass device is off} 260 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1000 0 0 {name=M7 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 970 0 1 {name=l117 sig_type=std_logic lab=vraw}
-C {devices/lab_pin.sym} 600 1000 0 0 {name=l118 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 600 1000 0 0 {name=l118 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 640 1030 0 1 {name=l119 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 640 1000 0 1 {name=l120 sig_type=std_logic lab=vraw}
-T {takes the deficit only, standard VT: no leak at ff_hot} 680 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MPO2 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 970 0 1 {name=l121 sig_type=std_logic lab=vraw}
-C {devices/lab_pin.sym} 1020 1000 0 0 {name=l122 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1060 1030 0 1 {name=l123 sig_type=std_logic lab=dm}
-C {devices/lab_pin.sym} 1060 1000 0 1 {name=l124 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 0 {name=MDN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 970 0 1 {name=l125 sig_type=std_logic lab=dm}
-C {devices/lab_pin.sym} 1440 1000 0 0 {name=l126 sig_type=std_logic lab=dm}
-C {devices/lab_pin.sym} 1480 1030 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 1000 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1000 0 0 {name=MNO2 L=0.5 W=3.78 nf=9 ad=1.0962 as=1.0962 pd=12.78 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 970 0 1 {name=l129 sig_type=std_logic lab=pz}
-C {devices/lab_pin.sym} 1860 1000 0 0 {name=l130 sig_type=std_logic lab=dm}
-C {devices/lab_pin.sym} 1900 1030 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1900 1000 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {nine fingers: weak, so vreg does not outrun a slow rail} 1940 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1300 0 0 {name=cw_pg m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1270 2 0 {name=lcw_pg_p lab=pg}
-C {devices/lab_pin.sym} 200 1330 2 0 {name=lcw_pg_m lab=vss}
-T {wire estimate} 230 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1300 0 0 {name=cw_pz m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 1270 2 0 {name=lcw_pz_p lab=pz}
-C {devices/lab_pin.sym} 500 1330 2 0 {name=lcw_pz_m lab=vss}
-T {wire estimate} 530 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1300 0 0 {name=cw_nd m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1270 2 0 {name=lcw_nd_p lab=nd}
-C {devices/lab_pin.sym} 800 1330 2 0 {name=lcw_nd_m lab=vss}
-T {wire estimate} 830 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 1300 0 0 {name=cw_tail m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 1270 2 0 {name=lcw_tail_p lab=tail}
-C {devices/lab_pin.sym} 1100 1330 2 0 {name=lcw_tail_m lab=vss}
-T {wire estimate} 1130 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1300 0 0 {name=cw_off m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 1270 2 0 {name=lcw_off_p lab=off}
-C {devices/lab_pin.sym} 1400 1330 2 0 {name=lcw_off_m lab=vss}
-T {wire estimate} 1430 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 1300 0 0 {name=cw_ib m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 1270 2 0 {name=lcw_ib_p lab=ib}
-C {devices/lab_pin.sym} 1700 1330 2 0 {name=lcw_ib_m lab=vss}
-T {wire estimate} 1730 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1300 0 0 {name=cw_up m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 1270 2 0 {name=lcw_up_p lab=up}
-C {devices/lab_pin.sym} 2000 1330 2 0 {name=lcw_up_m lab=vss}
-T {wire estimate} 2030 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 1300 0 0 {name=cw_bd m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 1270 2 0 {name=lcw_bd_p lab=bd}
-C {devices/lab_pin.sym} 2300 1330 2 0 {name=lcw_bd_m lab=vss}
-T {wire estimate} 2330 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1500 0 0 {name=cw_su m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1470 2 0 {name=lcw_su_p lab=su}
-C {devices/lab_pin.sym} 200 1530 2 0 {name=lcw_su_m lab=vss}
-T {wire estimate} 230 1490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1500 0 0 {name=cw_sp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 1470 2 0 {name=lcw_sp_p lab=sp}
-C {devices/lab_pin.sym} 500 1530 2 0 {name=lcw_sp_m lab=vss}
-T {wire estimate} 530 1490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1500 0 0 {name=cw_dn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1470 2 0 {name=lcw_dn_p lab=dn}
-C {devices/lab_pin.sym} 800 1530 2 0 {name=lcw_dn_m lab=vss}
-T {wire estimate} 830 1490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 1500 0 0 {name=cw_dm m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 1470 2 0 {name=lcw_dm_p lab=dm}
-C {devices/lab_pin.sym} 1100 1530 2 0 {name=lcw_dm_m lab=vss}
-T {wire estimate} 1130 1490 0 0 0.2 0.2 {}
+T {half of the vfb branch} 680 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M8 L=4 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 970 0 1 {name=l121 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l122 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1000 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {onset near 1.15 V} 1100 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1000 0 0 {name=MDP L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 970 0 1 {name=l125 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1440 1000 0 0 {name=l126 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1480 1030 0 1 {name=l127 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1480 1000 0 1 {name=l128 sig_type=std_logic lab=vraw}
+T {takes the deficit only, standard VT: no leak at ff_hot} 1520 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1000 0 0 {name=MPO2 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 970 0 1 {name=l129 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 1860 1000 0 0 {name=l130 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1900 1030 0 1 {name=l131 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 1900 1000 0 1 {name=l132 sig_type=std_logic lab=vraw}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1000 0 0 {name=MDN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 970 0 1 {name=l133 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 2280 1000 0 0 {name=l134 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 2320 1030 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 1000 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1260 0 0 {name=MNO2 L=0.5 W=3.78 nf=9 ad=1.0962 as=1.0962 pd=12.78 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l137 sig_type=std_logic lab=pz}
+C {devices/lab_pin.sym} 180 1260 0 0 {name=l138 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 220 1290 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1260 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {nine fingers: weak, so vreg does not outrun a slow rail} 260 1190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 1560 0 0 {name=cw_pg m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 1530 2 0 {name=lcw_pg_p lab=pg}
+C {devices/lab_pin.sym} 200 1590 2 0 {name=lcw_pg_m lab=vss}
+T {wire estimate} 230 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1560 0 0 {name=cw_pz m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 1530 2 0 {name=lcw_pz_p lab=pz}
+C {devices/lab_pin.sym} 500 1590 2 0 {name=lcw_pz_m lab=vss}
+T {wire estimate} 530 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1560 0 0 {name=cw_nd m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 1530 2 0 {name=lcw_nd_p lab=nd}
+C {devices/lab_pin.sym} 800 1590 2 0 {name=lcw_nd_m lab=vss}
+T {wire estimate} 830 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1560 0 0 {name=cw_tail m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 1530 2 0 {name=lcw_tail_p lab=tail}
+C {devices/lab_pin.sym} 1100 1590 2 0 {name=lcw_tail_m lab=vss}
+T {wire estimate} 1130 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1560 0 0 {name=cw_off m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1400 1530 2 0 {name=lcw_off_p lab=off}
+C {devices/lab_pin.sym} 1400 1590 2 0 {name=lcw_off_m lab=vss}
+T {wire estimate} 1430 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1560 0 0 {name=cw_ib m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 1530 2 0 {name=lcw_ib_p lab=ib}
+C {devices/lab_pin.sym} 1700 1590 2 0 {name=lcw_ib_m lab=vss}
+T {wire estimate} 1730 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 1560 0 0 {name=cw_up m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 1530 2 0 {name=lcw_up_p lab=up}
+C {devices/lab_pin.sym} 2000 1590 2 0 {name=lcw_up_m lab=vss}
+T {wire estimate} 2030 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 1560 0 0 {name=cw_bd m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2300 1530 2 0 {name=lcw_bd_p lab=bd}
+C {devices/lab_pin.sym} 2300 1590 2 0 {name=lcw_bd_m lab=vss}
+T {wire estimate} 2330 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 1760 0 0 {name=cw_su m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 1730 2 0 {name=lcw_su_p lab=su}
+C {devices/lab_pin.sym} 200 1790 2 0 {name=lcw_su_m lab=vss}
+T {wire estimate} 230 1750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1760 0 0 {name=cw_sp m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 1730 2 0 {name=lcw_sp_p lab=sp}
+C {devices/lab_pin.sym} 500 1790 2 0 {name=lcw_sp_m lab=vss}
+T {wire estimate} 530 1750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1760 0 0 {name=cw_dn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 1730 2 0 {name=lcw_dn_p lab=dn}
+C {devices/lab_pin.sym} 800 1790 2 0 {name=lcw_dn_m lab=vss}
+T {wire estimate} 830 1750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1760 0 0 {name=cw_dm m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 1730 2 0 {name=lcw_dm_p lab=dm}
+C {devices/lab_pin.sym} 1100 1790 2 0 {name=lcw_dm_m lab=vss}
+T {wire estimate} 1130 1750 0 0 0.2 0.2 {}
