@@ -24,7 +24,7 @@ Each note gives what failed, its cause and its fix.
 12. A diode-stack clamp on the pass gate collapsed below a raw rail of about 1.6 V and pinned the gate at 0.55 V. It was removed.
 13. At ss_cold the tap settled over microseconds after the switch opened while vreg sagged 30 mV, so the reset re-asserted early (18 mV hysteresis). The pass device went from W 40 to W 100 um (48 mV).
 14. A measure named vreg shadowed the node vector in ngspice and corrupted later measures. Figures are now echoed from other names.
-15. At ss_cold with a 1 us raw-rail ramp, vreg follows vraw to 1.30 V in reset, then falls below 1.0 V after release with por_n already high. This is still open.
+15. At ss_cold with a 1 us raw-rail ramp, vreg followed vraw to 1.30 V in reset, then fell below 1.0 V after release with por_n already high. The regulator now regulates in reset (note 26), so vreg no longer runs up to vraw, and the startup bench reads at most 3.3 mV on por_n while vreg is under 1.00 V.
 
 ## Test interface and controller
 
@@ -41,3 +41,15 @@ Each note gives what failed, its cause and its fix.
 23. The testmode bench stopped with a time step too small at ff_hot and 1.3 V, in the test load's series diode stack, as the load switched on. The deck runs at reltol 1e-3, which leaves about 1 mV of resolution on the probe figure.
 24. The rf deck lacked `set num_threads=1`, so ngspice ran on two threads and the CPU time per RF microsecond was misread. Every deck now sets it.
 25. With vraw forced from 0 to 1.95 V in 10 us, vreg followed vraw to 1.92 V because the pass gate slewed at about 40 mV/us. The gate then overshot, vreg sagged below the release level, and test mode was lost before the load frame. This is still open and stands in the pending list under probe_accuracy and test_load_on.
+
+## Regulator slew and reset, second pass
+
+26. A 0 V clamp on the Miller node in reset let vreg follow vraw up to the release, and the 0.25 uA OTA then slewed the pass gate at 25 mV/us, so vreg peaked at 1.40 V. The clamp was removed, the divider was made fixed so that the regulator targets 1.2 V in reset too, and slew boosts act on the Miller node.
+27. A boost into the pass gate itself hit a 0.3 pF node behind 300 kohm, so 5 uA moved the gate by 1.5 V at once and switched the pass device hard. The boost drives the Miller node instead.
+28. Any boost current ends up in vreg, so a lift above about 1.5 uA drove vreg above vraw (2.1 V at ff_hot). The lift is limited to 1.2 uA and stopped by an LVT diode once the pass device is off.
+29. LVT mirrors in the boost leaked 94 nA into the Miller node at ff_hot and gave vreg 1.151 V at rest. They are standard-VT now.
+30. A W 20 mirror against W 1 gave a ratio of 5, not 20, because the widths fall in different model bins. Mirrors use equal fingers.
+31. nfet_01v8 of W 4.2, nf 10 and L 0.5 has no model bin in ngspice. Nine and eleven fingers are used.
+32. An 8 uA pull-down drove the pass gate fully on in dropout, so vreg overshot a slowly rising raw rail by 0.1 V. It was cut to about 0.7 uA.
+33. Reset taps chosen by NMOS switches at 0.6 V had no gate drive at vraw 1.05 V and delayed the release to 1.086 V (1.114 V at 3 sigma). Switched resistors to the rails chattered at ff_hot. The hysteresis now comes from a second input device in the comparator, switched in by its output.
+34. Default-on stacks of L 20 stopped the solver (time step too small at vraw 0.27 V) in 4 of 30 mismatch samples at ff_hot. Stacks of eight L 15 devices replaced them.
