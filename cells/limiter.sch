@@ -10,7 +10,7 @@ T {=============================================================================
 C {devices/iopin.sym} -500 -860 0 0 {name=p1 lab=vraw}
 C {devices/iopin.sym} -500 -820 0 0 {name=p2 lab=vss}
 T {An NMOS diode chain and RS set the sense node s, MA inverts it onto the shunt gate x with RPU as load} -600 -730 0 0 0.25 0.25 {}
-T {Knee near 1.6 V at tt, 1.73 V at ss_cold and 1.40 V at ff_hot (1 uA points)} -600 -700 0 0 0.25 0.25 {}
+T {Knee near 1.54 V at tt, 1.68 V at ss_cold and 1.36 V at ff_hot (1 uA points)} -600 -700 0 0 0.25 0.25 {}
 T {Sense chain} 0 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MD1 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 2 0 {name=lMD1_t lab=vraw}
@@ -44,22 +44,23 @@ C {devices/lab_pin.sym} 0 -220 2 0 {name=lRS_m lab=vss}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=lRS_b lab=vss}
 T {W/L 0.35/16000, about 15 Mohm: 33 nA at 1.25 V (tt), sense at about 60 nA} 40 -260 0 0 0.2 0.2 {}
 T {Gain stage} 2200 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MA L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MA L=4 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -280 2 0 {name=lMA_t lab=x}
 C {devices/lab_pin.sym} 2180 -250 0 0 {name=lMA_g lab=s}
 C {devices/lab_pin.sym} 2220 -220 2 0 {name=lMA_u lab=vss}
 C {devices/lab_pin.sym} 2220 -250 2 0 {name=lMA_b lab=vss}
-T {W/L 1/4: trips at s near 0.45 V, long for a low crowbar current} 2260 -260 0 0 0.2 0.2 {}
+T {W/L 1.5/4: trips at s near 0.45 V, long for a low crowbar current, wide enough to hold 1.73 V at 1 mA (ss_cold)} 2260 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 -500 0 0 {name=RPU W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 -530 2 0 {name=lRPU_p lab=vraw}
 C {devices/lab_pin.sym} 2200 -470 2 0 {name=lRPU_m lab=x}
 C {devices/lab_pin.sym} 2180 -500 0 0 {name=lRPU_b lab=vss}
 T {W/L 0.35/800, about 0.74 Mohm pull-up of the shunt gate} 2240 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -250 0 0 {name=CX model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -250 0 0 {name=CX model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -280 2 0 {name=lCX_t lab=x}
 C {devices/lab_pin.sym} 2800 -220 2 0 {name=lCX_b lab=vss}
-T {22x22 MIM, 1 pF: makes x the dominant pole, so the shunt's own gm closes the loop at high frequency} 2840 -260 0 0 0.2 0.2 {}
+T {31x31 MIM, 2 pF: makes x the dominant pole, so the shunt's own gm closes the loop at high frequency} 2840 -260 0 0 0.2 0.2 {}
 T {x starts at 0 V, so the shunt conducts at RF onset until RPU charges CX} 2840 -230 0 0 0.2 0.2 {}
+T {At RF onset x rises with vraw until the slow sense chain catches up. 2 pF slows x, so vraw peaks at 1.91 V at ss_cold and +10 dBm (2.08 V with 1 pF)} 2840 -200 0 0 0.2 0.2 {}
 T {Shunt} 4000 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4000 -250 0 0 {name=MSH L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -280 2 0 {name=lMSH_t lab=vraw}

@@ -19,8 +19,9 @@ C {devices/lab_pin.sym} 20 -430 2 0 {name=lM1_t lab=vss}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=lM1_g lab=vss}
 C {devices/lab_pin.sym} 20 -370 2 0 {name=lM1_u lab=a1}
 C {devices/lab_pin.sym} 20 -400 2 0 {name=lM1_b lab=vss}
-T {W/L 7/0.9: least P_in within 0.75 of the 3.6 V rating at +10 dBm, longest native bin for least leakage} 60 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 -400 0 0 {name=M2 L=0.9 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_03v3_nvt spiceprefix=X}
+T {W/L 7/0.9 for the lower diodes M1 and M3: least P_in with a reverse peak within 0.75 of the 3.6 V rating at +10 dBm, longest native bin for least leakage} 60 -410 0 0 0.2 0.2 {}
+T {W/L 16/0.9 in two fingers for the upper diodes M2 and M4: their forward drop at +10 dBm sets the pump node peaks against the substrate, held within 0.95 of the rating, with the drain in the middle finger} 60 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 -400 0 0 {name=M2 L=0.9 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -430 2 0 {name=lM2_t lab=a1}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=lM2_g lab=a1}
 C {devices/lab_pin.sym} 520 -370 2 0 {name=lM2_u lab=v1}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 1420 -430 2 0 {name=lM3_t lab=v1}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=lM3_g lab=v1}
 C {devices/lab_pin.sym} 1420 -370 2 0 {name=lM3_u lab=a2}
 C {devices/lab_pin.sym} 1420 -400 2 0 {name=lM3_b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1900 -400 0 0 {name=M4 L=0.9 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1900 -400 0 0 {name=M4 L=0.9 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -430 2 0 {name=lM4_t lab=a2}
 C {devices/lab_pin.sym} 1880 -400 0 0 {name=lM4_g lab=a2}
 C {devices/lab_pin.sym} 1920 -370 2 0 {name=lM4_u lab=vraw}

@@ -33,9 +33,17 @@ CLAMP = 1.95                 # V, raw rail held by the limiter at +10 dBm
 
 # The square law overstates the current at 2 to 3 V of gate drive, and the first
 # stage's diodes share the drop unequally, so a transient run of the cell at
-# +10 dBm reads 1.2 to 1.4 times the model's reverse peak. Sizes are held to
-# this fraction of the device rating.
+# +10 dBm read 1.2 to 1.4 times the model's reverse peak with 7 um upper diodes
+# (about 1.05 times with 16 um ones). Sizes are held to this fraction of the
+# device rating.
 STRESS_MARGIN = 0.75
+
+# Bulks sit on vss, so the last pump node swings from the raw rail plus the
+# upper diode's forward drop down through the substrate. Transient runs of the
+# cell from RF onset read 1 to 5% above this node model with upper diodes of 14
+# to 20 um, but 18% above at 7 um, where the square law fails at 2 V of drive.
+# Upper diodes are held to this fraction of the rating.
+NODE_MARGIN = 0.95
 
 # Coupling capacitor of every stage, bottom plate (met3) on rf
 COUPLING_SIDE = 22.0         # um, W and L of cap_mim_m3_1, about 1 pF
@@ -128,6 +136,8 @@ class Point:
     vdc: float
     reverse_peak: float = math.nan
     stressed: bool = False
+    antenna_current: float = math.nan
+    upper_width: float = math.nan
 
     @property
     def q(self):
@@ -216,6 +226,54 @@ def overdrive_reverse(kd, vt, w, l, stages, point, power=OVERDRIVE, clamp=CLAMP)
     return vrf - vbias, vrf
 
 
+def antenna_current(r_match, power=OVERDRIVE):
+    """Peak antenna current into a shorted chip, the antenna matched to r_match.
+
+    A conjugate match to a chip of parallel resistance R and quality factor Q has
+    Re(Z) = R / (1 + Q^2) and |Z| = R / sqrt(1 + Q^2), so the short-circuit current
+    sqrt(8 P Re(Z)) / |Z| is sqrt(8 P / R) for every Q. At +10 dBm the diodes
+    conduct hard and the chip is close to that short.
+    """
+    if not r_match > 0:
+        raise ValueError("matched chip resistance must be positive")
+    return math.sqrt(8 * power / r_match)
+
+
+def threshold_at(body, vsb):
+    """Threshold at source-bulk voltage vsb from a {vsb: vt} table.
+
+    Beyond the table's last point the last segment is extended, because the
+    upper diode of the last stage sits at the clamp, above the characterised range.
+    """
+    keys = sorted(body)
+    if len(keys) < 2:
+        raise ValueError("body-effect table needs two points")
+    index = 1
+    while index < len(keys) - 1 and keys[index] < vsb:
+        index += 1
+    low, high = keys[index - 1], keys[index]
+    slope = (body[high] - body[low]) / (high - low)
+    return body[low] + slope * (vsb - low)
+
+
+def node_peak(kd, vt_clamp, w, l, stages, current, clamp=CLAMP):
+    """Peak of the last pump node against the substrate at +10 dBm.
+
+    Each coupling capacitor carries current / stages, and at its peak the last
+    upper diode (width w, bulk on vss, source at the clamp) conducts all of it.
+    """
+    drive = math.sqrt(2 * (current / stages) * l / (kd * w))
+    return clamp + vt_clamp + drive
+
+
+def upper_width(kd, vt_clamp, l, stages, current, limit, clamp=CLAMP):
+    """Narrowest upper diode that holds the last pump node at limit."""
+    headroom = limit - clamp - vt_clamp
+    if headroom <= 0:
+        return math.inf
+    return 2 * (current / stages) * l / (kd * headroom ** 2)
+
+
 # ------------------------------------------------------------------------------
 # Arguments
 # ------------------------------------------------------------------------------
@@ -248,12 +306,16 @@ def parse(argv):
     parser.add_argument("--idc", required=True, help="DC load current, e.g. 3u")
     parser.add_argument("--vdc", required=True, help="DC output voltage, e.g. 1.2")
     parser.add_argument("--devices", default="nfet_01v8_lvt,nfet_03v3_nvt")
+    parser.add_argument("--match-r", help="chip resistance the bench antenna is matched to, "
+                                          "e.g. 4.29k (default: each size's own R_IC)")
     parser.add_argument("--folder", default="build/sizing", help="ngspice run folder")
     args = parser.parse_args(argv)
     try:
         args.stages = stage_range(args.stages)
         args.idc = si_value(args.idc, "idc")
         args.vdc = si_value(args.vdc, "vdc")
+        if args.match_r is not None:
+            args.match_r = si_value(args.match_r, "match-r")
     except ValueError as error:
         parser.error(str(error))
     from daelix.devices import DEVICES
@@ -268,7 +330,7 @@ def parse(argv):
 # Table
 # ------------------------------------------------------------------------------
 
-def evaluate(fit, stages, idc, vdc, rating):
+def evaluate(fit, stages, idc, vdc, rating, match_r=None):
     point = solve(fit.kd, fit.vt, fit.w, fit.l, stages, idc, vdc,
                   cap=fit.cap_effective, reverse=fit.reverse_current)
     if point is None:
@@ -276,7 +338,11 @@ def evaluate(fit, stages, idc, vdc, rating):
     reverse_peak, _ = overdrive_reverse(fit.kd, fit.vt, fit.w, fit.l, stages, point)
     point.reverse_peak = reverse_peak
     point.stressed = reverse_peak > STRESS_MARGIN * rating
-    return point, point.q < Q_LIMIT and not point.stressed
+
+    point.antenna_current = antenna_current(match_r or point.r_ic)
+    point.upper_width = upper_width(fit.kd, threshold_at(fit.body, CLAMP), fit.l, stages,
+                                    point.antenna_current, NODE_MARGIN * rating)
+    return point, point.q < Q_LIMIT and not point.stressed and math.isfinite(point.upper_width)
 
 
 def dbm(watts):
@@ -321,9 +387,26 @@ def report_point(title, fit, point, device):
         ("P_av, Q 30 inductor", f"{point.p_available * 1e6:.2f} ({dbm(point.p_available):.2f} dBm)", "uW"),
         ("efficiency", f"{point.efficiency * 100:.1f}", "%"),
         ("reverse peak +10 dBm", f"{point.reverse_peak:.2f} (limit {STRESS_MARGIN * device.rating:.2f})", "V"),
+        ("antenna current", f"{point.antenna_current * 1e3:.2f} at +10 dBm", "mA"),
+        ("upper diodes", f"W {point.upper_width:.1f} or wider", "um"),
     ]
     for name, value, unit in rows:
         print(f"  {name:<22}{value!s:<26}{unit}")
+
+
+def report_node(fit, point, device):
+    """Last pump node against the substrate at +10 dBm for a few upper diode widths."""
+    vt_clamp = threshold_at(fit.body, CLAMP)
+    limit = NODE_MARGIN * device.rating
+    print(f"\nlast pump node at +10 dBm, raw rail {CLAMP:g} V, upper diode vt {vt_clamp:.3f} V, "
+          f"limit {limit:.2f} V ({NODE_MARGIN:g} of the rating)")
+    print(f"  {'W (um)':<8}{'peak (V)':>9}")
+    widths = {w for w in device.widths if w >= fit.w}
+    if math.isfinite(point.upper_width):
+        widths.add(math.ceil(point.upper_width))
+    for w in sorted(widths):
+        peak = node_peak(fit.kd, vt_clamp, w, fit.l, point.stages, point.antenna_current)
+        print(f"  {w:<8g}{peak:>9.2f}{'' if peak <= limit else '  over'}")
 
 
 def report_body(fit, point, vdc, idc):
@@ -379,7 +462,7 @@ def main(argv=None):
         for stages in args.stages:
             for fit in fits[name]:
                 results[(name, stages, fit.w, fit.l)] = evaluate(fit, stages, args.idc, args.vdc,
-                                                                 DEVICES[name].rating)
+                                                                 DEVICES[name].rating, args.match_r)
     for name in args.devices:
         for stages in args.stages:
             print_grid(DEVICES[name], fits[name], stages, results)
@@ -395,6 +478,7 @@ def main(argv=None):
     report_point(f"chosen: least P_in with chip Q under {Q_LIMIT:g} and within {STRESS_MARGIN:g} of the rating at +10 dBm",
                  fit, point, DEVICES[name])
     print(f"  {'of which wire, plates':<22}{(wire(stages) + stages * bottom_plate()) * 1e15:<26.1f}fF")
+    report_node(fit, point, DEVICES[name])
     report_body(fit, point, args.vdc, args.idc)
     return 0
 

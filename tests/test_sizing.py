@@ -86,6 +86,54 @@ def test_square_law_fit_recovers_kd_and_vt():
 
 
 # ------------------------------------------------------------------------------
+# Stress at +10 dBm
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("q", [0.5, 1.45, 4.0])
+def test_antenna_current_is_the_short_circuit_current_of_the_match(q):
+    r_chip = 4290.0
+    r_series = r_chip / (1 + q * q)
+    source = math.sqrt(8 * r_series * 10e-3)
+    short = source / abs(complex(r_series, r_series * q))
+    assert sizing.antenna_current(r_chip) == pytest.approx(short, rel=1e-9)
+    assert sizing.antenna_current(r_chip) == pytest.approx(4.318e-3, rel=1e-3)
+
+
+def test_antenna_current_rejects_a_missing_match():
+    with pytest.raises(ValueError):
+        sizing.antenna_current(0.0)
+
+
+def test_node_peak_known_answer():
+    # 2.16 mA per stage through 16/0.9 at 150 uA/V^2 needs 1.2728 V of drive
+    peak = sizing.node_peak(150e-6, 0.19, 16, 0.9, 2, 4.32e-3, clamp=1.95)
+    assert peak == pytest.approx(1.95 + 0.19 + 1.2728, abs=1e-3)
+
+
+def test_node_peak_falls_with_width_and_rises_with_threshold():
+    narrow = sizing.node_peak(150e-6, 0.19, 8, 0.9, 2, 4.32e-3)
+    wide = sizing.node_peak(150e-6, 0.19, 16, 0.9, 2, 4.32e-3)
+    assert narrow - 2.14 == pytest.approx(math.sqrt(2) * (wide - 2.14), rel=1e-9)
+    assert sizing.node_peak(150e-6, 0.29, 16, 0.9, 2, 4.32e-3) == pytest.approx(wide + 0.1)
+
+
+def test_upper_width_inverts_node_peak():
+    width = sizing.upper_width(150e-6, 0.19, 0.9, 2, 4.32e-3, 3.42)
+    assert sizing.node_peak(150e-6, 0.19, width, 0.9, 2, 4.32e-3) == pytest.approx(3.42)
+    assert sizing.upper_width(150e-6, 0.19, 0.9, 2, 8.64e-3, 3.42) == pytest.approx(2 * width)
+    assert sizing.upper_width(150e-6, 0.19, 0.9, 2, 4.32e-3, 2.0) == math.inf
+
+
+def test_threshold_extends_past_the_body_table():
+    body = {0.0: -0.07, 1.0: 0.05, 1.3: 0.11}
+    assert sizing.threshold_at(body, 0.5) == pytest.approx(-0.01)
+    assert sizing.threshold_at(body, 1.15) == pytest.approx(0.08)
+    assert sizing.threshold_at(body, 1.95) == pytest.approx(0.11 + 0.2 * 0.65)
+    with pytest.raises(ValueError):
+        sizing.threshold_at({0.0: 0.1}, 1.0)
+
+
+# ------------------------------------------------------------------------------
 # Arguments
 # ------------------------------------------------------------------------------
 
@@ -108,6 +156,8 @@ def test_stage_ranges(text, stages):
     (["--stages", "3", "--idc", "3u", "--vdc", "0"], "vdc"),
     (["--stages", "3", "--idc", "", "--vdc", "1.2"], "idc"),
     (["--stages", "3", "--vdc", "1.2"], "idc"),
+    (["--stages", "2", "--idc", "3u", "--vdc", "1.2", "--match-r", "4x"], "match-r"),
+    (["--stages", "2", "--idc", "3u", "--vdc", "1.2", "--match-r", "-4k"], "match-r"),
 ])
 def test_garbled_arguments_fail(arguments, word, capsys):
     with pytest.raises(SystemExit) as stop:
@@ -130,3 +180,14 @@ def test_lvt_diode_fit_from_ngspice(tmp_path):
     assert 0.3 < fit.vt < 0.7
     assert fit.vt_at(1.0) > fit.vt + 0.05
     assert 0 < fit.cap_effective(-0.2, 0.8) < 10e-15
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not KIT.exists(), reason="needs ngspice and the kit")
+def test_node_model_follows_the_overdrive_transient(tmp_path):
+    # The whole-circuit overdrive run at tt (16/0.9 upper diodes, bench antenna
+    # matched to 4.29 kohm) read 3.27 V on the last pump node at a raw-rail peak
+    # of 1.76 V.
+    fit, = characterise(DEVICES["nfet_03v3_nvt"], tmp_path, sizes=[(16, 0.9)])
+    current = sizing.antenna_current(4290.0)
+    peak = sizing.node_peak(fit.kd, sizing.threshold_at(fit.body, 1.76), 16, 0.9, 2, current, clamp=1.76)
+    assert peak == pytest.approx(3.27, rel=0.05)

@@ -1,0 +1,92 @@
+* ==============================================================================
+* overdrive.spice : whole circuit from RF onset at +10 dBm
+* ==============================================================================
+
+.include ../spice/frontend.spice
+.include logic.spice
+.include antenna.spice
+
+.param pav_dbm = 10
+.param iload   = 0
+
+* The figures are peaks of volts near the rating, so a relative tolerance of
+* 1e-3 (about 2 mV at 2 V) is ample and halves the run time against 1e-4.
+.option reltol = 1e-3
+
+* ------------------------------------------------------------------------------
+* Antenna, die and tester
+* ------------------------------------------------------------------------------
+
+xant    rf  0  antenna
+xdut    rf  0  vraw  vreg  vref_die  vref_ok  por_n  test_clk  test_data  probe  sel0  sel1  load_en  frontend
+xlogic  vreg  0  por_n  test_clk  test_data  sel0  sel1  load_en  logic
+
+* die storage
+cstore  vraw  0  20p
+
+vref    vref_src  0  {vref}
+rref    vref_src  vref_die  10k
+vok     ok_src  0  1.2
+rok     ok_src  vref_ok  10k
+
+rclk    test_clk   0  50
+rdata   test_data  0  50
+rprobe  probe  0  1meg
+cprobe  probe  0  10p
+
+* tag load
+cvreg   vreg  0  10p
+iload   vreg  0  {iload}
+
+* ------------------------------------------------------------------------------
+* RF onset
+* ------------------------------------------------------------------------------
+
+* Every node starts at 0 V (uic), so the antenna's sine steps on at t = 0 into
+* empty pumps and storage, and por_n starts low with the reset asserted.
+
+.control
+set num_threads = 1
+save v(rf) v(vraw) v(xdut.xmult.a1) v(xdut.xmult.v1) v(xdut.xmult.a2)
+* A first step of 27.3 ps from all-zero nodes stalls at ff_hot (timestep too
+* small at the reset comparator's node q1), so the print step, which ngspice
+* also takes as its first step, is 1 ps.
+tran 1p 2u 0 27.3p uic
+
+* A run that stops short prints no figure.
+let tend = 0
+let tend = vecmax(time)
+if tend < 1.999u
+  echo "overdrive: transient stopped at $&tend s"
+  quit 1
+end
+
+* raw rail and pad
+let vraw_max = vecmax(v(vraw))
+let rf_peak  = vecmax(abs(v(rf)))
+
+* multiplier device terminal pairs, bulks on vss
+let a1 = v(xdut.xmult.a1)
+let v1 = v(xdut.xmult.v1)
+let a2 = v(xdut.xmult.a2)
+let vr = v(vraw)
+let m1 = vecmax(abs(a1))
+let m2 = max(vecmax(abs(a1 - v1)), vecmax(abs(v1)))
+let m3 = max(vecmax(abs(v1 - a2)), vecmax(abs(a2)))
+let m4 = max(vecmax(abs(a2 - vr)), vecmax(abs(vr)))
+let dev_vmax = max(max(m1, m2), max(m3, m4))
+let dev_m1 = m1
+let dev_m2 = m2
+let dev_m3 = m3
+let dev_m4 = m4
+
+echo "vraw_max = $&vraw_max"
+echo "dev_vmax = $&dev_vmax"
+echo "rf_peak = $&rf_peak"
+echo "dev_m1 = $&dev_m1"
+echo "dev_m2 = $&dev_m2"
+echo "dev_m3 = $&dev_m3"
+echo "dev_m4 = $&dev_m4"
+.endc
+
+.end
