@@ -9,8 +9,9 @@
 .param pav_dbm = 10
 .param iload   = 0
 
-* The figures are peaks of volts near the rating, so a relative tolerance of
-* 1e-3 (about 2 mV at 2 V) is ample and halves the run time against 1e-4.
+* The figures are peaks of a few volts held to limits some 40 mV or more away.
+* Against the configuration's 1e-4, a relative tolerance of 1e-3 moved every
+* figure at tt by under 2 mV and cut the CPU time by more than half.
 .option reltol = 1e-3
 
 * ------------------------------------------------------------------------------
@@ -48,6 +49,7 @@ iload   vreg  0  {iload}
 .control
 set num_threads = 1
 save v(rf) v(vraw) v(xdut.xmult.a1) v(xdut.xmult.v1) v(xdut.xmult.a2)
+
 * A first step of 27.3 ps from all-zero nodes stalls at ff_hot (timestep too
 * small at the reset comparator's node q1), so the print step, which ngspice
 * also takes as its first step, is 1 ps.
@@ -65,20 +67,16 @@ end
 let vraw_max = vecmax(v(vraw))
 let rf_peak  = vecmax(abs(v(rf)))
 
-* multiplier device terminal pairs, bulks on vss
+* multiplier transistor terminal pairs, bulks on vss
 let a1 = v(xdut.xmult.a1)
 let v1 = v(xdut.xmult.v1)
 let a2 = v(xdut.xmult.a2)
 let vr = v(vraw)
-let m1 = vecmax(abs(a1))
-let m2 = max(vecmax(abs(a1 - v1)), vecmax(abs(v1)))
-let m3 = max(vecmax(abs(v1 - a2)), vecmax(abs(a2)))
-let m4 = max(vecmax(abs(a2 - vr)), vecmax(abs(vr)))
-let dev_vmax = max(max(m1, m2), max(m3, m4))
-let dev_m1 = m1
-let dev_m2 = m2
-let dev_m3 = m3
-let dev_m4 = m4
+let dev_m1   = vecmax(abs(a1))
+let dev_m2   = max(vecmax(abs(a1 - v1)), max(vecmax(abs(a1)), vecmax(abs(v1))))
+let dev_m3   = max(vecmax(abs(v1 - a2)), max(vecmax(abs(v1)), vecmax(abs(a2))))
+let dev_m4   = max(vecmax(abs(a2 - vr)), max(vecmax(abs(a2)), vecmax(abs(vr))))
+let dev_vmax = max(max(dev_m1, dev_m2), max(dev_m3, dev_m4))
 
 echo "vraw_max = $&vraw_max"
 echo "dev_vmax = $&dev_vmax"

@@ -34,15 +34,15 @@ CLAMP = 1.95                 # V, raw rail held by the limiter at +10 dBm
 # The square law overstates the current at 2 to 3 V of gate drive, and the first
 # stage's diodes share the drop unequally, so a transient run of the cell at
 # +10 dBm read 1.2 to 1.4 times the model's reverse peak with 7 um upper diodes
-# (about 1.05 times with 16 um ones). Sizes are held to this fraction of the
+# (1.04 times at tt with 16 um ones). Sizes are held to this fraction of the
 # device rating.
 STRESS_MARGIN = 0.75
 
-# Bulks sit on vss, so the last pump node swings from the raw rail plus the
-# upper diode's forward drop down through the substrate. Transient runs of the
-# cell from RF onset read 1 to 5% above this node model with upper diodes of 14
-# to 20 um, but 18% above at 7 um, where the square law fails at 2 V of drive.
-# Upper diodes are held to this fraction of the rating.
+# Bulks sit on vss, so the last pump node peaks at the raw rail plus the upper
+# diode's forward drop against the substrate. In transient runs from RF onset
+# that drop read 1 to 5% above the model's with upper diodes of 14 to 20 um, but
+# 18% above at 7 um, where the square law fails at 2 V of drive. Upper diodes
+# are held to this fraction of the rating.
 NODE_MARGIN = 0.95
 
 # Coupling capacitor of every stage, bottom plate (met3) on rf
