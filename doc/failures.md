@@ -5,7 +5,7 @@ Each note gives what failed, its cause and its fix.
 ## Multiplier and sizing
 
 1. The reference's closed form of the first-harmonic current (Bergeret et al., Modeling and Design of CMOS UHF Voltage Multiplier for RFID, Section II, equation 10) as printed gives efficiencies above one at small conduction angles. Integrating its equation 8 gives 2 pi in the denominator, not 4 pi. The sizing uses the integral, and a test holds it to quadrature.
-2. Sized at the lowest input power (3/0.9 um native diodes, two stages), the multiplier saw 4.6 V reverse on its first diode at +10 dBm, because the square law overstates the current at high drive. Sizes were held to 0.75 of the rating, which gave 7/0.9 um. The overdrive stress is still over the rating and stays open.
+2. Sized at the lowest input power (3/0.9 um native diodes, two stages), the multiplier saw 4.6 V reverse on its first diode at +10 dBm, because the square law overstates the current at high drive. Sizes were held to 0.75 of the rating, which gave 7/0.9 um. The overdrive stress stayed over the rating (note 35).
 3. Native diodes with bulks on their sources delivered negative current, from reverse leakage. Bulks went to vss, where body effect cuts the leakage.
 4. In the diode characterisation a negative sweep forward-biased the drain junction and read milliamperes. Reverse copies now put gate, source and bulk on the anode.
 
@@ -53,3 +53,10 @@ Each note gives what failed, its cause and its fix.
 32. An 8 uA pull-down drove the pass gate fully on in dropout, so vreg overshot a slowly rising raw rail by 0.1 V. It was cut to about 0.7 uA.
 33. Reset taps chosen by NMOS switches at 0.6 V had no gate drive at vraw 1.05 V and delayed the release to 1.086 V (1.114 V at 3 sigma). Switched resistors to the rails chattered at ff_hot. The hysteresis now comes from a second input device in the comparator, switched in by its output.
 34. Default-on stacks of L 20 stopped the solver (time step too small at vraw 0.27 V) in 4 of 30 mismatch samples at ff_hot. Stacks of eight L 15 devices replaced them.
+
+## Overdrive
+
+35. With 7 um upper diodes the last pump node reached 4.43 V against the substrate at +10 dBm, because about 2.2 mA per stage through the upper diode adds its forward drop to the raw rail, which the reverse-voltage model missed. The sizing now models the node peak, and 16 um upper diodes give 3.23 to 3.33 V over the corners.
+36. At RF onset the limiter's shunt gate rose with vraw faster than the sense chain followed, so vraw overshot to 2.08 V at ss_cold. A 2 pF gate capacitor and a wider gain device bring it to 1.91 V.
+37. From all-zero nodes at ff_hot, the first 27.3 ps step stalled (time step too small in the reset comparator). The overdrive deck takes a 1 ps first step.
+38. An overdrive deck read its end time as the last element of the time vector, which held garbage after an aborted run. It reads vecmax(time) from a preset zero and exits non-zero when the run stops short.
