@@ -20,13 +20,13 @@ The table below lists the findings of the first review.
 | 1  | Multiplier sized for 3 uA only, while the raw rail also     | high      | Sizing also at 4.2 uA and 1.2 V, body-effect shift printed | sizing table, efficiency (pending)    |
 |    | feeds bias, OTA, divider and reset (about 4.2 uA)            |           | beside the table                                           |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
-| 2  | A threshold-set limiter knee moves 0.45 to 0.7 V over        | high      | Stack and PMOS type chosen for the window, gain stage      | limloop clamp rows, vraw_limit        |
-|    | temperature, so ss_cold clamps high or ff_hot leaks          |           | before the shunt (still open)                              | (pending)                             |
+| 2  | A threshold-set limiter knee moves 0.45 to 0.7 V over        | high      | NMOS sense chain, inverting gain stage and PMOS shunt,     | limloop clamp rows, vraw_limit        |
+|    | temperature, so ss_cold clamps high or ff_hot leaks          |           | all without bias                                           |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 3  | The +10 dBm row was run from a settled state, never from     | medium    | Overdrive bench from all-zero nodes, RF stepped on         | overdrive.vraw_max                    |
 |    | RF onset, so the shunt's lag was not seen                    |           |                                                            |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
-| 4  | Multiplier diodes see more than their rating at +10 dBm      | high      | Largest device voltage printed and held to the rating,     | device_stress, rf_peak (pending)      |
+| 4  | Multiplier diodes see more than their rating at +10 dBm      | high      | Largest device voltage printed and held to the rating,     | device_stress, rf_peak                |
 |    | while the DC rail is clamped                                 |           | stress as a sizing constraint                              |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 5  | An output capacitor cannot stabilise the regulator within    | high      | Miller capacitor of 9.8 pF with a nulling resistor         | regulator_stability                   |
@@ -46,7 +46,7 @@ The table below lists the findings of the first review.
 | 10 | A probe channel on vfb loads the divider and breaks          | medium    | Channel 3 is vss                                           | testmode                              |
 |    | regulation                                                   |           |                                                            |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
-| 11 | The reset synchroniser eats the first clocks of the key, and | low       | Four idle clocks, start-bit frames, idle resynchronisation | tb/testmode_tb.sv (logic_sim pending) |
+| 11 | The reset synchroniser eats the first clocks of the key, and | low       | Four idle clocks, start-bit frames, idle resynchronisation | logic_sim (tb/testmode_tb.sv)         |
 |    | a slipped frame cannot recover                               |           |                                                            |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 12 | The co-simulated logic draws no leakage at ff_hot            | medium    | Off NMOS and PMOS stand-in on vreg in every bench          | rf, testmode                          |
@@ -66,11 +66,11 @@ The table below lists the cases of the second reading and where each stands.
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | No | Failing case                                                 | Severity  | Fix                                                        | Covered by                            |
 +====+==============================================================+===========+============================================================+=======================================+
-| 1  | A signed probe error lets a dead mux (-1300 mV) or a lossy   | high      | probe_err_mv is a magnitude; a planted current of either   | probe_accuracy                        |
-|    | switch pass a maximum-only row                               |           | sign into the probe fails the row                          |                                       |
+| 1  | A signed probe error lets a dead mux (-1300 mV) or a lossy   | high      | probe_err_mv is a magnitude. The agreement figure will be  | probe_accuracy,                       |
+|    | switch pass a maximum-only row                               |           | one too, when its bench is built                           | tests/test_probe_measure.py           |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
-| 2  | After release the slewing OTA leaves vreg near vraw for many | high      | Overshoot comparator lifts the pass gate when vreg exceeds | vreg_overshoot                        |
-|    | microseconds                                                 |           | its target                                                 |                                       |
+| 2  | After release the slewing OTA leaves vreg near vraw for many | high      | The regulator regulates in reset with a fixed divider, and | vreg_overshoot                        |
+|    | microseconds                                                 |           | slew boosts on the Miller node catch fast raw-rail steps   |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 3  | With the bandgap still rising, vreg regulates low and the    | high      | Reset held asserted until the bandgap's vref_ok is high    | reset_reference_late                  |
 |    | tap comparator releases the reset below 1.00 V               |           |                                                            |                                       |

@@ -19,11 +19,11 @@ The leaf cells are xschem schematics in cells/, joined by hand-written SPICE in 
 
 | Cell | Ports | Circuit |
 |---|---|---|
-| multiplier | rf vraw vss | two-stage Dickson of diode-connected nfet_03v3_nvt, cap_mim_m3_1 pumps, chosen by `make sizing` |
-| limiter | vraw vss | diode-connected pfet_01v8_lvt stack into res_high_po, gating an nfet_01v8 shunt |
+| multiplier | rf vraw vss | two-stage Dickson of diode-connected nfet_03v3_nvt (7/0.9 um lower, 16/0.9 um upper), 1 pF cap_mim_m3_1 pumps, chosen by `make sizing` |
+| limiter | vraw vss | five-device nfet_01v8 sense chain into res_high_po, an inverting gain stage, and a 200/0.15 um pfet_01v8_hvt shunt, with no bias |
 | bias | vraw ib_ota ib_por ib_load vss | beta-multiplier current reference with start-up |
-| regulator | vraw vreg vref ib vfb vtap por_h vss | five-transistor OTA, pfet_01v8 pass device, Miller capacitor, switched res_high_po divider |
-| por | vraw vreg vtap vref vref_ok ib por_h por_n vss | comparator whose hysteresis comes from the switched divider segment |
+| regulator | vraw vreg vref ib vfb vtap vss | five-transistor OTA, pfet_01v8 pass device whose gate defaults on, 9.8 pF Miller capacitor with slew boosts, fixed res_high_po divider |
+| por | vraw vreg vtap vref vref_ok ib por_h por_n vss | comparator whose hysteresis comes from a second input device switched in by its output |
 | testif | vraw vreg sel0 sel1 load_en por_h ib_load probe test_clk test_data vss | level shifters, three-channel transmission-gate mux, switched 3 uA sink, pin pull-downs |
 | testmode | test_clk test_data por_n sel[1:0] load_en | SystemVerilog controller, 29 flip-flops |
 
