@@ -8,7 +8,7 @@
 
 .param pav_dbm = -6
 .param iload   = 3e-6
-.param vraw0   = 1.40
+.param ipre    = 30e-6
 
 * The pumps' step control sets the run time, and 1e-3 halves it.
 .option reltol=1e-3
@@ -26,7 +26,9 @@ cstore  vraw  0  20p
 
 vref    vref_src  0  {vref}
 rref    vref_src  vref_die  10k
-vok     ok_src  0  1.2
+* The bandgap's ready flag rises after 0.2 us, so the reset is asserted at
+* the start and the controller sees a real release.
+vok     ok_src  0  pwl(0 0 200n 0 210n 1.2)
 rok     ok_src  vref_ok  10k
 
 rclk    test_clk   0  50
@@ -38,18 +40,21 @@ cprobe  probe  0  10p
 cvreg   vreg  0  10p
 iload   vreg  0  {iload}
 
-* Start near the operating point with the reset asserted, so that the
-* controller sees a real release. The pumps start from the op point.
-.ic v(vraw)={vraw0} v(vreg)=0.95 v(por_n)=0
+* Start near the operating point. A current about that of the pumps at -6 dBm
+* holds vraw on the limiter in the operating point and fades as the antenna
+* rings up, so vraw starts at each corner's own clamp level. The reset is held
+* by vref_ok rather than by an initial condition on por_n, which would load
+* vreg in the operating point and kick it up at the start.
+ipre    0  vraw  pwl(0 {ipre} 20n 0)
 
 .control
 set num_threads=1
 save v(vraw) v(vreg) v(por_n)
-tran 27.3p 4u 0 27.3p
+tran 27.3p 8u 0 27.3p
 linearize v(vraw) v(vreg) v(por_n)
 wrdata rf_tail.txt v(vraw) v(vreg) v(por_n)
-meas tran vraw_min min v(vraw) from=1u to=4u
-meas tran vraw_peak max v(vraw) from=1u to=4u
+meas tran vraw_min min v(vraw) from=6u to=8u
+meas tran vraw_peak max v(vraw) from=6u to=8u
 echo "vraw_low = $&vraw_min"
 echo "vraw_high = $&vraw_peak"
 .endc
