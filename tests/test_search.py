@@ -1,0 +1,163 @@
+# ==============================================================================
+# test_search.py : waveform figures and secant steps of the power search
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from daelix import search
+
+OMEGA = 2 * math.pi * search.FREQUENCY
+
+
+def rf_waves(core, amplitude=0.6, periods=400, points=40, offset=0.0, jitter=False):
+    time = np.linspace(0, periods * search.PERIOD, periods * points + 1)
+    if jitter:
+        # uneven steps, as ngspice takes them
+        rng = np.random.default_rng(3)
+        time[1:-1] += rng.uniform(-0.3, 0.3, len(time) - 2) * search.PERIOD / points
+    current = amplitude / abs(core)
+    voltage = offset + amplitude * np.cos(OMEGA * time)
+    pad = current * np.cos(OMEGA * time - cmath_phase(core)) + 0.3 * current * np.cos(2 * OMEGA * time)
+    return time, voltage, pad
+
+
+def cmath_phase(value):
+    return math.atan2(value.imag, value.real)
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("core", [900 - 3085j, 1400 - 1760j, 500 + 200j])
+def test_impedance_of_a_known_core(core):
+    time, voltage, pad = rf_waves(core, jitter=True)
+    start, stop = search.period_window(time, 0.2e-6)
+    assert search.impedance(time, voltage, pad, start, stop) == pytest.approx(core, rel=2e-3)
+
+
+def test_phasor_ignores_offset_and_harmonics():
+    time, voltage, _ = rf_waves(1000 - 1000j, amplitude=0.8, offset=1.2)
+    voltage = voltage + 0.2 * np.cos(3 * OMEGA * time)
+    start, stop = search.period_window(time, 0.1e-6)
+    assert search.phasor(time, voltage, start, stop) == pytest.approx(0.8, abs=1e-3)
+
+
+def test_average_of_a_ramp():
+    time = np.linspace(0, 2e-6, 2001)
+    assert search.average(time, 1 + 1e5 * time, 1e-6, 2e-6) == pytest.approx(1.15, abs=1e-9)
+
+
+def test_period_window_ends_at_the_last_sample():
+    time = np.linspace(0, 1e-6, 10001)
+    start, stop = search.period_window(time, 0.5e-6)
+    assert stop == time[-1]
+    periods = (stop - start) / search.PERIOD
+    assert periods == pytest.approx(round(periods)) and periods * search.PERIOD >= 0.5e-6
+
+
+def test_return_loss_of_a_match_and_a_mismatch():
+    antenna = 1383 + 2006j
+    assert search.return_loss_db(antenna.conjugate(), antenna) == math.inf
+    # a core of twice the resistance reflects a third of the wave
+    assert search.return_loss_db(2 * 1383 - 2006j, antenna) == pytest.approx(-20 * math.log10(1 / 3), abs=1e-6)
+    # the same core with its reactance's sign swapped is far off the match
+    assert search.return_loss_db(1383 + 2006j, antenna) < 3
+
+
+def test_efficiency_at_known_powers():
+    assert search.efficiency_pct(-10.0) == pytest.approx(3.42, abs=1e-3)
+    assert search.efficiency_pct(-20.0) == pytest.approx(34.2, abs=1e-2)
+    assert search.dbm(1e-4) == pytest.approx(-10.0)
+
+
+# ------------------------------------------------------------------------------
+# Secant steps
+# ------------------------------------------------------------------------------
+
+def linear_current(power):
+    return 0.25 * power / 1.14 - 5e-6        # 25% conversion, 5 uA load
+
+
+def test_secant_lands_on_a_linear_threshold():
+    points = [(0.0, -5e-6), (100e-6, linear_current(100e-6))]
+    assert search.next_power(points) == pytest.approx(22.8e-6, rel=1e-9)
+
+
+def test_secant_on_a_curve_converges_within_four_steps():
+    def curve(power):
+        return 3e-2 * (power * 1e3) ** 1.5 * 1e-3 - 5e-6
+    exact = (5e-6 / 3e-5) ** (1 / 1.5) * 1e-3
+    points = [(0.0, -5e-6)]
+    power = 100e-6
+    for _ in range(4):
+        points.append((power, curve(power)))
+        power = search.next_power(points)
+    assert search.threshold_power(points) == pytest.approx(exact, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_picks_the_nearest_pair_in_either_order(order):
+    points = [(10e-6, -2e-6), (20e-6, -0.5e-6), (40e-6, 3e-6), (30e-6, 1e-6)][::order]
+    low, high = search.bracket(points)
+    assert low == (20e-6, -0.5e-6) and high == (30e-6, 1e-6)
+    assert search.threshold_power(points) == pytest.approx(20e-6 + 10e-6 / 3)
+
+
+def test_secant_outside_the_bracket_falls_back_to_it():
+    points = [(10e-6, -1e-6), (40e-6, 6e-6), (30e-6, 5.9e-6)]
+    step = search.next_power(points)
+    assert 10e-6 < step < 30e-6
+
+
+def test_secant_below_threshold_steps_up():
+    points = [(0.0, -5e-6), (10e-6, -4e-6)]
+    assert search.next_power(points) == pytest.approx(40e-6)
+
+
+# ------------------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------------------
+
+def test_falling_current_is_refused():
+    with pytest.raises(search.SearchError):
+        search.next_power([(10e-6, -1e-6), (20e-6, -2e-6)])
+
+
+def test_no_bracket_gives_no_threshold():
+    with pytest.raises(search.SearchError):
+        search.threshold_power([(10e-6, -1e-6), (20e-6, -0.5e-6)])
+
+
+@pytest.mark.parametrize("points", [[(1e-6, 1e-6)], [(1e-6, math.nan), (2e-6, 1e-6)], [(-1e-6, 0.0), (2e-6, 1e-6)]])
+def test_garbled_points_are_refused(points):
+    with pytest.raises(ValueError):
+        search.next_power(points)
+
+
+def test_short_or_broken_waveforms_are_refused():
+    time, voltage, pad = rf_waves(900 - 3000j, periods=20)
+    with pytest.raises(ValueError):
+        search.period_window(time, 1e-6)
+    voltage[5] = math.nan
+    with pytest.raises(ValueError):
+        search.phasor(time, voltage, 0, time[-1])
+    with pytest.raises(ValueError):
+        search.return_loss_db(-5 + 1j, 100 + 10j)
+
+
+def test_missing_signoff_variables_fail(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert search.main(["benches/efficiency.spice"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_antenna_file_without_values_fails(tmp_path):
+    path = tmp_path / "antenna.spice"
+    path.write_text("* antenna\n.param ant_q = 30\n")
+    with pytest.raises(search.SearchError):
+        search.read_antenna(path)
