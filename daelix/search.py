@@ -340,7 +340,8 @@ def calibrate(setup):
     if not 0 < dropout < 0.1:
         raise SearchError(f"vreg {vreg:.4f} V from a {CALIBRATION_HOLD} V raw rail is not in dropout")
 
-    # The pass device is then fully on, so the dropout holds 10 mV lower.
+    # The pass device is fully on in dropout, so its drop at 3 uA carries over
+    # to the threshold a few millivolts lower.
     vraw = VREG_MIN + dropout
     load = -average(time, waves["hold"], start, stop)
     if not load > 0:

@@ -161,3 +161,28 @@ def test_antenna_file_without_values_fails(tmp_path):
     path.write_text("* antenna\n.param ant_q = 30\n")
     with pytest.raises(search.SearchError):
         search.read_antenna(path)
+
+
+# ------------------------------------------------------------------------------
+# Confirmation
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [5e3, -5e3])
+def test_confirmation_reads_the_rail_slope_through_ripple(slope):
+    core = 800 - 3200j
+    time, voltage, pad = rf_waves(core, periods=2800, points=20)
+    vraw = 1.1443 + slope * time + 2e-3 * np.cos(2 * OMEGA * time)
+    vreg = vraw - 4.4e-3
+    final, measured, measured_core = search.confirm_figures(time, vraw, vreg, voltage, pad)
+    assert measured == pytest.approx(slope, rel=0.01)
+    start, stop = search.period_window(time, search.CONFIRM_WINDOW)
+    assert final == pytest.approx(1.1399 + slope * (start + stop) / 2, abs=0.02e-3)
+    assert measured_core == pytest.approx(core, rel=2e-3)
+
+
+def test_reset_release_is_required_over_the_window():
+    time = np.linspace(0, 1e-6, 101)
+    vreg = np.full_like(time, 1.14)
+    por_n = np.where(time < 0.7e-6, 0.0, 1.14)
+    assert search.released(time, por_n, vreg, 0.75e-6, 1e-6)
+    assert not search.released(time, por_n, vreg, 0.5e-6, 1e-6)
