@@ -273,10 +273,7 @@ def read_antenna(path):
 
 
 def write_deck(setup, name, pav_dbm, vraw, hold, stop, save_from, max_step, vectors):
-    folder = setup.folder
-    logic = folder / "logic.spice"
-    if not logic.exists():
-        controller_copy(folder)
+    logic = controller_copy(setup.folder)
     lines = [
         f"* efficiency {name}",
         f".include {setup.header}",
@@ -303,7 +300,7 @@ def write_deck(setup, name, pav_dbm, vraw, hold, stop, save_from, max_step, vect
         ".end",
         "",
     ]
-    path = folder / f"{name}.spice"
+    path = setup.folder / f"{name}.spice"
     path.write_text("\n".join(lines))
     return path
 
@@ -313,10 +310,13 @@ def simulate(setup, name, columns, stop, **deck):
     vectors = list(columns.values())
     path = write_deck(setup, name, stop=stop, vectors=vectors, **deck)
     (setup.folder / ".spiceinit").write_text(SPICEINIT)
+
+    # A waveform left from an earlier run would pass for this one.
+    output = setup.folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
     with open(setup.folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
-    output = setup.folder / f"{name}.txt"
     if status != 0 or not output.exists():
         raise SearchError(f"ngspice failed on {path} (exit {status}), see {name}.log")
     time, waves = read_wrdata(output, list(columns))

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -186,3 +187,47 @@ def test_reset_release_is_required_over_the_window():
     por_n = np.where(time < 0.7e-6, 0.0, 1.14)
     assert search.released(time, por_n, vreg, 0.75e-6, 1e-6)
     assert not search.released(time, por_n, vreg, 0.5e-6, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Simulator failures
+# ------------------------------------------------------------------------------
+
+def fake_setup(tmp_path, monkeypatch, script):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    ngspice = tools / "ngspice"
+    ngspice.write_text("#!/bin/sh\n" + script)
+    ngspice.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    for name in ("header.spice", "cells.spice", "deck.spice", "antenna.spice"):
+        (tmp_path / name).write_text("* nokit\n")
+    return search.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "deck.spice",
+                        folder, tmp_path / "antenna.spice")
+
+
+def run_fake(setup):
+    return search.simulate(setup, "trial1", {"vreg": "v(vreg)"}, 2e-6, pav_dbm=-15.0, vraw=1.1443,
+                           hold=True, save_from=0.0, max_step=search.MAX_STEP)
+
+
+def test_a_failing_simulator_fails_the_trial(tmp_path, monkeypatch):
+    setup = fake_setup(tmp_path, monkeypatch, "exit 1\n")
+    (setup.folder / "trial1.txt").write_text("0 1.14\n2e-6 1.14\n")
+    with pytest.raises(search.SearchError):
+        run_fake(setup)
+
+
+def test_a_run_cut_short_fails_the_trial(tmp_path, monkeypatch):
+    setup = fake_setup(tmp_path, monkeypatch, "printf '0 1.14\\n1e-6 1.14\\n' > trial1.txt\n")
+    with pytest.raises(search.SearchError, match="stopped"):
+        run_fake(setup)
+
+
+def test_a_full_run_is_read(tmp_path, monkeypatch):
+    setup = fake_setup(tmp_path, monkeypatch, "printf '0 1.14\\n2e-6 1.15\\n' > trial1.txt\n")
+    time, waves = run_fake(setup)
+    assert time[-1] == 2e-6 and waves["vreg"][-1] == 1.15
