@@ -24,6 +24,7 @@ from daelix.settle import read_wrdata
 FREQUENCY = 915e6
 PERIOD = 1 / FREQUENCY
 VREG_MIN = 1.14             # V
+VREG_SPREAD = 5e-3          # V, held rail's vreg about VREG_MIN
 ILOAD = 3e-6                # A
 POUT = VREG_MIN * ILOAD     # W
 
@@ -36,7 +37,7 @@ TRIAL_WINDOW = 0.5e-6
 CONFIRM_STOP = 3.0e-6
 CONFIRM_WINDOW = 0.5e-6
 MAX_TRIALS = 4
-TOLERANCE = 0.02            # share of the load current taken as zero
+TOLERANCE = 0.01            # share of the load current taken as zero
 MARGIN_DB = 0.1             # confirmation above the threshold
 START_DBM = -15.0
 
@@ -218,11 +219,14 @@ def next_power(points):
     return min(max(secant, nearest / 4), nearest * 4)
 
 
-def threshold_power(points):
+def threshold_power(points, tolerance=0.0):
+    """Zero of the net current, from the bracket or from a point within tolerance."""
     pair = bracket(points)
-    if pair is None:
-        raise SearchError("no trial lies on each side of the threshold")
-    return _interpolate(*pair)
+    if pair:
+        return _interpolate(*pair)
+    if abs(points[-1][1]) <= tolerance:
+        return next_power(points)
+    raise SearchError("no trial lies on each side of the threshold")
 
 
 # ------------------------------------------------------------------------------
@@ -406,23 +410,23 @@ def search(setup, start_dbm, report=print):
         points.append((trial.power, trial.net_current))
         report(f"trial {index}: {trial.pav_dbm:.3f} dBm, net {trial.net_current * 1e6:+.3f} uA, "
                f"vreg {trial.vreg:.4f} V, pad {trial.pad_voltage:.3f} V, Z {trial.impedance:.1f} ohm")
-        if abs(trial.net_current) < TOLERANCE * load and bracket(points):
+        if abs(trial.vreg - VREG_MIN) > VREG_SPREAD:
+            raise SearchError(f"trial {index}: vreg {trial.vreg:.4f} V is not at the threshold state")
+        if abs(trial.net_current) <= TOLERANCE * load:
             break
-        power = next_power(points)
+        if index < MAX_TRIALS:
+            power = next_power(points)
+    threshold = threshold_power(points, TOLERANCE * load)
 
-    pair = bracket(points)
-    if pair is None:
-        raise SearchError(f"{len(trials)} trials found no threshold")
-    threshold = _interpolate(*pair)
-
-    # Impedance interpolated between the bracketing trials, or the one trial
-    # above zero power when the other side is the zero-power point.
-    sides = [trial for trial in trials if trial.power in (pair[0][0], pair[1][0])]
+    # Impedance interpolated between the bracketing trials, or that of the
+    # trial nearest the threshold when the zero-power point is one side.
+    pair = bracket(points) or ()
+    sides = [trial for trial in trials if trial.power in [point[0] for point in pair]]
     if len(sides) == 2:
         (p_low, z_low), (p_high, z_high) = sorted((t.power, t.impedance) for t in sides)
         core = z_low + (z_high - z_low) * (threshold - p_low) / (p_high - p_low)
     else:
-        core = sides[0].impedance
+        core = min(trials, key=lambda t: abs(t.net_current)).impedance
     return Result(dbm(threshold), core, vraw, load, trials)
 
 

@@ -128,6 +128,13 @@ def test_falling_current_is_refused():
         search.next_power([(10e-6, -1e-6), (20e-6, -2e-6)])
 
 
+def test_a_trial_within_tolerance_needs_no_bracket():
+    points = [(0.0, -5e-6), (12e-6, -0.02e-6)]
+    assert search.threshold_power(points, tolerance=0.05e-6) == pytest.approx(12e-6 * 5 / 4.98)
+    with pytest.raises(search.SearchError):
+        search.threshold_power(points, tolerance=0.01e-6)
+
+
 def test_no_bracket_gives_no_threshold():
     with pytest.raises(search.SearchError):
         search.threshold_power([(10e-6, -1e-6), (20e-6, -0.5e-6)])
