@@ -29,8 +29,11 @@ ILOAD = 3e-6                # A
 POUT = VREG_MIN * ILOAD     # W
 
 MAX_STEP = "27.3p"          # 1/40 of the RF period
+CALIBRATION_HOLD = 1.15     # V, below the regulated level, so in dropout
+
+# Against 1e-4, a reltol of 1e-3 moved the held-rail current by 0.01 uA and
+# the core impedance by 0.2% at -10 dBm, at half the run time.
 RELTOL = 1e-3
-CALIBRATION_HOLD = 1.15     # V, in dropout at every corner
 CALIBRATION_STOP = 40e-6
 TRIAL_STOP = 1.5e-6
 TRIAL_WINDOW = 0.5e-6
@@ -42,6 +45,7 @@ MARGIN_DB = 0.1             # confirmation above the threshold
 START_DBM = -15.0
 
 ROOT = Path(__file__).resolve().parent.parent
+MULTIPLIER = "xdut.xmult"
 
 
 class SearchError(Exception):
@@ -67,6 +71,7 @@ class Trial:
     vreg: float
     impedance: complex      # core input at the pad, first harmonic
     pad_voltage: float      # first-harmonic amplitude at the pad
+    pumps: dict             # mean voltage of each pump node
 
     @property
     def power(self):
@@ -88,6 +93,7 @@ class Result:
     vraw_hold: float
     load_current: float
     trials: list
+    pumps: dict
 
 
 # ------------------------------------------------------------------------------
@@ -263,6 +269,30 @@ def controller_copy(folder):
     return path
 
 
+def multiplier_nodes(netlist):
+    """Inner nets of the multiplier subcircuit, sorted."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(r"^\.subckt\s+multiplier\s+([^\n]*)\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise SearchError(f"{netlist} holds no multiplier subcircuit")
+    ports = set(found.group(1).split())
+    nodes = set()
+    for line in found.group(2).splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.$":
+            continue
+        if tokens[0][0] in "xX":
+            # nodes run up to the subcircuit name, which comes before the first parameter
+            plain = [token for token in tokens[1:] if "=" not in token]
+            nodes.update(plain[:-1])
+        else:
+            nodes.update(tokens[1:3])
+    inner = sorted(nodes - ports - {"0"})
+    if not inner:
+        raise SearchError(f"the multiplier in {netlist} has no inner nets")
+    return inner
+
+
 def read_antenna(path):
     text = Path(path).read_text()
     values = {}
@@ -276,7 +306,7 @@ def read_antenna(path):
                    values.get("ant_pmin_dbm", START_DBM))
 
 
-def write_deck(setup, name, pav_dbm, vraw, hold, stop, save_from, max_step, vectors):
+def write_deck(setup, name, pav_dbm, vraw, hold, stop, save_from, max_step, vectors, pumps=None):
     logic = controller_copy(setup.folder)
     lines = [
         f"* efficiency {name}",
@@ -293,8 +323,10 @@ def write_deck(setup, name, pav_dbm, vraw, hold, stop, save_from, max_step, vect
     ]
     if hold:
         lines += ["vhold   hold  0  {vhold}", "rhold   hold  vraw  1"]
+    start = ["v(vraw)={vhold}", "v(vreg)=1.14", "v(por_n)=0"]
+    start += [f"v({MULTIPLIER}.{node})={value:.6f}" for node, value in (pumps or {}).items()]
     lines += [
-        ".ic v(vraw)={vhold} v(vreg)=1.14 v(por_n)=0",
+        ".ic " + " ".join(start),
         ".control",
         "set num_threads=1",
         "save " + " ".join(vectors),
@@ -360,6 +392,8 @@ def released(time, por_n, vreg, start, stop):
 
 def run_trial(setup, index, pav_dbm, vraw):
     columns = {"hold": "i(vhold)", "rf": "v(rf)", "pad": "i(vpad)", "vreg": "v(vreg)", "por_n": "v(por_n)"}
+    nodes = multiplier_nodes(setup.netlist)
+    columns.update({f"pump {node}": f"v({MULTIPLIER}.{node})" for node in nodes})
     time, waves = simulate(setup, f"trial{index}", columns, TRIAL_STOP, pav_dbm=pav_dbm, vraw=vraw,
                            hold=True, save_from=TRIAL_STOP - TRIAL_WINDOW - 50e-9, max_step=MAX_STEP)
     start, stop = period_window(time, TRIAL_WINDOW)
@@ -370,7 +404,8 @@ def run_trial(setup, index, pav_dbm, vraw):
                  net_current=average(time, waves["hold"], start, stop),
                  vreg=average(time, waves["vreg"], start, stop),
                  impedance=impedance(time, waves["rf"], waves["pad"], start, stop),
-                 pad_voltage=abs(pad))
+                 pad_voltage=abs(pad),
+                 pumps={node: average(time, waves[f"pump {node}"], start, stop) for node in nodes})
 
 
 def confirm_figures(time, vraw, vreg, rf, pad, window=CONFIRM_WINDOW):
@@ -383,11 +418,12 @@ def confirm_figures(time, vraw, vreg, rf, pad, window=CONFIRM_WINDOW):
     return (average(time, vreg, start, stop), slope, impedance(time, rf, pad, wide, stop))
 
 
-def run_confirmation(setup, pav_dbm, vraw):
+def run_confirmation(setup, pav_dbm, vraw, pumps):
+    """Free rail from the threshold state, pumps charged as in the nearest trial."""
     columns = {"vraw": "v(vraw)", "vreg": "v(vreg)", "rf": "v(rf)", "pad": "i(vpad)", "por_n": "v(por_n)"}
     time, waves = simulate(setup, "confirmation", columns, CONFIRM_STOP, pav_dbm=pav_dbm, vraw=vraw,
                            hold=False, save_from=CONFIRM_STOP - 2 * CONFIRM_WINDOW - 50e-9,
-                           max_step=MAX_STEP)
+                           max_step=MAX_STEP, pumps=pumps)
     start, stop = period_window(time, 2 * CONFIRM_WINDOW)
     if not released(time, waves["por_n"], waves["vreg"], start, stop):
         raise SearchError("confirmation: reset asserted in the measuring window")
@@ -417,6 +453,7 @@ def search(setup, start_dbm, report=print):
         if index < MAX_TRIALS:
             power = next_power(points)
     threshold = threshold_power(points, TOLERANCE * load)
+    nearest = min(trials, key=lambda trial: abs(trial.net_current))
 
     # Impedance interpolated between the bracketing trials, or that of the
     # trial nearest the threshold when the zero-power point is one side.
@@ -426,8 +463,8 @@ def search(setup, start_dbm, report=print):
         (p_low, z_low), (p_high, z_high) = sorted((t.power, t.impedance) for t in sides)
         core = z_low + (z_high - z_low) * (threshold - p_low) / (p_high - p_low)
     else:
-        core = min(trials, key=lambda t: abs(t.net_current)).impedance
-    return Result(dbm(threshold), core, vraw, load, trials)
+        core = nearest.impedance
+    return Result(dbm(threshold), core, vraw, load, trials, nearest.pumps)
 
 
 def child_cpu():
@@ -464,7 +501,7 @@ def main(argv=None):
         antenna = read_antenna(setup.antenna)
         result = search(setup, antenna.start_dbm, report=lambda text: print(text, file=sys.stderr))
         confirmed_dbm = result.threshold_dbm + MARGIN_DB
-        check = run_confirmation(setup, confirmed_dbm, result.vraw_hold)
+        check = run_confirmation(setup, confirmed_dbm, result.vraw_hold, result.pumps)
     except (SearchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -238,3 +238,48 @@ def test_a_full_run_is_read(tmp_path, monkeypatch):
     setup = fake_setup(tmp_path, monkeypatch, "printf '0 1.14\\n2e-6 1.15\\n' > trial1.txt\n")
     time, waves = run_fake(setup)
     assert time[-1] == 2e-6 and waves["vreg"][-1] == 1.15
+
+
+# ------------------------------------------------------------------------------
+# Pump nets and start state
+# ------------------------------------------------------------------------------
+
+MULTIPLIER = """\
+* cells
+.subckt limiter vraw vss
+XM9 vraw g vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+.subckt multiplier rf vraw vss
+*.PININFO rf:I vraw:B vss:B
+XM1 vss vss a1 vss sky130_fd_pr__nfet_03v3_nvt L=0.9 W=7 nf=1 ad=2.03 as=2.03
++ m=1
+XM2 a1 a1 v1 vss sky130_fd_pr__nfet_03v3_nvt L=0.9 W=7 nf=1
+XCc1 a1 rf sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+cw_v1 v1 vss 3f m=1
+XM4 a2 a2 vraw vss sky130_fd_pr__nfet_03v3_nvt L=0.9 W=7
++ nf=1
+.ends
+"""
+
+
+def test_pump_nets_of_a_typed_multiplier(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(MULTIPLIER)
+    assert search.multiplier_nodes(path) == ["a1", "a2", "v1"]
+
+
+def test_a_netlist_without_multiplier_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(MULTIPLIER.split(".subckt multiplier")[0])
+    with pytest.raises(search.SearchError):
+        search.multiplier_nodes(path)
+
+
+def test_confirmation_deck_starts_with_charged_pumps(tmp_path, monkeypatch):
+    setup = fake_setup(tmp_path, monkeypatch, "exit 0\n")
+    deck = search.write_deck(setup, "confirmation", -19.0, 1.1443, False, 3e-6, 2e-6, search.MAX_STEP,
+                             ["v(vraw)"], pumps={"a1": 0.31, "v1": 0.62})
+    text = deck.read_text()
+    start = next(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "v(xdut.xmult.a1)=0.310000" in start and "v(xdut.xmult.v1)=0.620000" in start
+    assert "rhold" not in text
