@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import cmath
 import math
 import os
 import re
@@ -30,10 +29,6 @@ POUT = VREG_MIN * ILOAD     # W
 
 MAX_STEP = "27.3p"          # 1/40 of the RF period
 CALIBRATION_HOLD = 1.15     # V, below the regulated level, so in dropout
-
-# Against 1e-4, a reltol of 1e-3 moved the held-rail current by 0.01 uA and
-# the core impedance by 0.2% at -10 dBm, at half the run time.
-RELTOL = 1e-3
 CALIBRATION_STOP = 40e-6
 TRIAL_STOP = 1.5e-6
 TRIAL_WINDOW = 0.5e-6
@@ -46,6 +41,10 @@ START_DBM = -15.0
 
 ROOT = Path(__file__).resolve().parent.parent
 MULTIPLIER = "xdut.xmult"
+
+# Against 1e-4, a reltol of 1e-3 moved the held-rail current by 0.01 uA and
+# the core impedance by 0.2% at -10 dBm, at half the run time.
+RELTOL = 1e-3
 
 
 class SearchError(Exception):
@@ -100,8 +99,8 @@ class Result:
 # Units
 # ------------------------------------------------------------------------------
 
-def watts(dbm):
-    return 1e-3 * 10 ** (dbm / 10)
+def watts(level_dbm):
+    return 1e-3 * 10 ** (level_dbm / 10)
 
 
 def dbm(power):
