@@ -34,16 +34,14 @@ build/cells/%.spice: cells/%.sch
 N   ?= 1..5
 IDC ?= 3u
 VDC ?= 1.2
-BENCHES = rf overdrive testmode por quiescent regulation regloop limloop startup
+BENCHES = rf overdrive efficiency testmode por quiescent regulation regloop limloop startup
 
 sizing:
 	$(PYTHON) -m daelix.sizing --stages $(N) --idc $(IDC) --vdc $(VDC)
 
-# The alternating match and power search is not built yet; benches/antenna.spice
-# holds the preliminary match from the multiplier's measured input.
-match:
-	@echo "make match: the alternating match and power search is not built yet" >&2
-	@false
+# d_cosim needs the controller image, and the match reads the netlists
+match: netlists rtl
+	$(PYTHON) -m daelix.match
 
 typ: all
 	for bench in $(BENCHES); do signoff sim signoff/frontend.toml $$bench --corner tt || exit 1; done

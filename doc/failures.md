@@ -60,3 +60,10 @@ Each note gives what failed, its cause and its fix.
 36. At RF onset the limiter's shunt gate rose with vraw faster than the sense chain followed, so vraw overshot to 2.08 V at ss_cold. A 2 pF gate capacitor and a wider gain device bring it to 1.91 V.
 37. From all-zero nodes at ff_hot, the first 27.3 ps step stalled (time step too small in the reset comparator). The overdrive deck takes a 1 ps first step.
 38. An overdrive deck read its end time as the last element of the time vector, which held garbage after an aborted run. It reads vecmax(time) from a preset zero and exits non-zero when the run stops short.
+
+## Efficiency search and match
+
+39. A first trial 0.002 uA below the threshold, with only the zero-power point on the other side, gave a secant step of 0.0004 dB. The search now stops on a trial within 1% of the load and takes the secant estimate.
+40. A free-running confirmation whose pumps started from their operating point lost 12 to 20 mV of vraw in the first 100 ns, and the 0.1 dB surplus needed about 5 us to win it back, so a 3 us run read vreg 1.133 V at a power that holds. The confirmation starts with the pump nodes at the nearest trial's mean voltages.
+41. A waveform left from an earlier run could be read as a new one when ngspice failed. Each run deletes its output first.
+42. The match against the first bench antenna (1383 ohm, 349 nH) gave only 5.5 dB of return loss at the threshold. The alternating match and power search converged in two rounds on 798 ohm and 556 nH.
