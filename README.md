@@ -53,7 +53,7 @@ Set up and run the whole check (netlists, logic image, pytest, then `signoff run
 
     .ci/run
 
-Run the tests alone with `make test`. Other targets are `make sizing N=1..5 IDC=3u VDC=1.2`, `make typ`, `make corners` and `make mc`. The target `make match` is not built yet.
+Run the tests alone with `make test`. Other targets are `make sizing N=1..5 IDC=3u VDC=1.2`, `make match`, `make typ`, `make corners` and `make mc`. `make match` is run by hand after a change to the multiplier. It alternates a threshold power search with a conjugate match of the bench antenna at the typical corner and rewrites benches/antenna.spice, which is committed.
 
 ## 5. Whole-circuit run time
 
