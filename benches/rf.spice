@@ -8,7 +8,7 @@
 
 .param pav_dbm = -6
 .param iload   = 3e-6
-.param ipre    = 30e-6
+.param ipre    = 45e-6
 
 * The pumps' step control sets the run time, and 1e-3 halves it.
 .option reltol=1e-3
