@@ -86,23 +86,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 220 0 0 {name=C1 model=cap_mim_m3_1 W=20 L
 C {devices/lab_pin.sym} 200 190 0 0 {name=l48 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 200 250 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {0.8 pF: sg stays low against the leaker gates} 260 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 220 0 0 {name=MK1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 220 0 0 {name=MK1 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 250 0 1 {name=l50 sig_type=std_logic lab=k1}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l51 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 640 190 0 1 {name=l52 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 640 220 0 1 {name=l53 sig_type=std_logic lab=vraw}
-T {LVT 0.42/20 stack: starts at 1.0 V, off once sg is high} 680 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 220 0 0 {name=MK2 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT 0.42/8 stack: bias up before vraw passes 1.1 V on a 10 us ramp at ss_cold} 680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 220 0 0 {name=MK2 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 250 0 1 {name=l54 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l55 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 1060 190 0 1 {name=l56 sig_type=std_logic lab=k1}
 C {devices/lab_pin.sym} 1060 220 0 1 {name=l57 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 220 0 0 {name=MK3 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 220 0 0 {name=MK3 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 250 0 1 {name=l58 sig_type=std_logic lab=k3}
 C {devices/lab_pin.sym} 1440 220 0 0 {name=l59 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 1480 190 0 1 {name=l60 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 1480 220 0 1 {name=l61 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 220 0 0 {name=MK4 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 220 0 0 {name=MK4 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 250 0 1 {name=l62 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 1860 220 0 0 {name=l63 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 1900 190 0 1 {name=l64 sig_type=std_logic lab=k3}

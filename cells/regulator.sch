@@ -135,13 +135,13 @@ C {devices/lab_pin.sym} 1900 450 0 1 {name=l81 sig_type=std_logic lab=q7}
 C {devices/lab_pin.sym} 1860 480 0 0 {name=l82 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1900 510 0 1 {name=l83 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 1900 480 0 1 {name=l84 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 480 0 0 {name=M5 L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 480 0 0 {name=M5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 450 0 1 {name=l85 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 2280 480 0 0 {name=l86 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 2320 510 0 1 {name=l87 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 2320 480 0 1 {name=l88 sig_type=std_logic lab=vraw}
-T {copy of the vfb branch} 2360 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=M6 L=4 W=1.05 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {full copy of the vfb branch: fast onset} 2360 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=M6 L=4 W=3.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 710 0 1 {name=l89 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 180 740 0 0 {name=l90 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l91 sig_type=std_logic lab=vss}
@@ -159,12 +159,12 @@ C {devices/lab_pin.sym} 1020 740 0 0 {name=l98 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l99 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 1060 740 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {eleven fingers of MD} 1100 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 740 0 0 {name=MLU L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 740 0 0 {name=MLU L=4 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 710 0 1 {name=l101 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 1440 740 0 0 {name=l102 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1480 770 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 740 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {one unit: lift at most 1.2 uA} 1520 670 0 0 0.2 0.2 {}
+T {three units: lift at most 3.6 uA} 1520 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 740 0 0 {name=MPB L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 710 0 1 {name=l105 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 1860 740 0 0 {name=l106 sig_type=std_logic lab=bd}
@@ -264,3 +264,34 @@ C {devices/capa.sym} 1100 1760 0 0 {name=cw_dm m=1 value=2f footprint=1206 devic
 C {devices/lab_pin.sym} 1100 1730 2 0 {name=lcw_dm_p lab=dm}
 C {devices/lab_pin.sym} 1100 1790 2 0 {name=lcw_dm_m lab=vss}
 T {wire estimate} 1130 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1260 0 0 {name=MPS L=0.5 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1230 0 1 {name=lMPS_s sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 600 1260 0 0 {name=lMPS_g sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 640 1290 0 1 {name=lMPS_d sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 640 1260 0 1 {name=lMPS_b sig_type=std_logic lab=vraw}
+T {four fingers of MPB: sink at most 6 uA} 680 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1260 0 0 {name=MKD L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1230 0 1 {name=lMKD_d sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 1020 1260 0 0 {name=lMKD_g sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 1060 1290 0 1 {name=lMKD_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1260 0 1 {name=lMKD_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1260 0 0 {name=MSK L=0.5 W=10 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1230 0 1 {name=lMSK_d sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1440 1260 0 0 {name=lMSK_g sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 1480 1290 0 1 {name=lMSK_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 1260 0 1 {name=lMSK_b sig_type=std_logic lab=vss}
+T {ten of MKD: takes the Miller current off vreg} 1520 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1260 0 0 {name=MBL L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1230 0 1 {name=lMBL_d sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1860 1260 0 0 {name=lMBL_g sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1900 1290 0 1 {name=lMBL_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 1260 0 1 {name=lMBL_b sig_type=std_logic lab=vss}
+T {two units: standing pass current} 1940 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1260 0 0 {name=CFF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1230 0 0 {name=lCFF_t sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 2300 1290 0 0 {name=lCFF_b sig_type=std_logic lab=vreg}
+T {0.2 pF: matches the pair gate on vfb} 2360 1190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1760 0 0 {name=cw_kd m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1400 1730 2 0 {name=lcw_kd_p lab=kd}
+C {devices/lab_pin.sym} 1400 1790 2 0 {name=lcw_kd_m lab=vss}
+T {wire estimate} 1430 1750 0 0 0.2 0.2 {}

@@ -1,0 +1,66 @@
+loadstep: regulated rail at no load and through a 3 uA load step
+* ==============================================================================
+* loadstep.spice : regulator at light load and under a load step
+* ==============================================================================
+
+.include ../spice/supply.spice
+
+* The logic's leakage stand-in. Keep both device lines identical to the logic
+* level's, so that every bench loads vreg alike.
+.subckt leakage vreg vss
+xleakn  vreg vss  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=260 nf=1 ad=75.4 as=75.4 pd=520.58 ps=520.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xleakp  vss  vreg vreg vreg sky130_fd_pr__pfet_01v8_hvt L=0.15 W=340 nf=1 ad=98.6 as=98.6 pd=680.58 ps=680.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+.ends leakage
+
+.param iload = 3e-6
+.param ton   = 40u
+.param toff  = 60u
+.param tstop = 80u
+.param tedge = 5n
+
+* ------------------------------------------------------------------------------
+* Forced raw rail and reference
+* ------------------------------------------------------------------------------
+
+vsrc    src   0    pwl(0 0 10u {vdd})
+rsrc    src   vraw 1
+cw_vraw vraw  0    20p
+
+vrefs   refs  0    {vref}
+rref    refs  vref 10k
+rok     vraw  vref_ok 10k
+
+xsup    vraw vreg vref vref_ok ib_load por_h por_n 0 supply
+xload   ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Tag load: no load, 3 uA step, no load again
+* ------------------------------------------------------------------------------
+
+cload   vreg  0    10p
+istep   vreg  0    pwl(0 0 {ton} 0 {ton + tedge} {iload} {toff} {iload} {toff + tedge} 0)
+xleak   vreg  0    leakage
+cpor    por_n 0    5f
+
+.tran 20n {tstop} 0 20n uic
+
+.control
+set num_threads=1
+save vreg por_n
+run
+
+let tend = time[length(time)-1] - 10n
+meas tran trel when v(por_n)=0.5 rise=1
+meas tran vnoload max v(vreg) from=trel to=40u
+meas tran vonmin min v(vreg) from=40u to=60u
+meas tran voffmax max v(vreg) from=60u to=tend
+meas tran pornmin min v(por_n) from=40u to=tend
+meas tran pornend find v(por_n) at=tend
+
+echo "vreg_noload_max = $&vnoload"
+echo "vreg_step_min = $&vonmin"
+echo "vreg_step_max = $&voffmax"
+echo "por_n_step_min = $&pornmin"
+echo "por_n = $&pornend"
+.endc
+.end
