@@ -49,6 +49,7 @@ set num_threads=1
 save vreg por_n
 run
 
+* Windows are typed in, so they must follow ton and toff above.
 let tend = time[length(time)-1] - 10n
 meas tran trel when v(por_n)=0.5 rise=1
 meas tran vnoload max v(vreg) from=trel to=40u
