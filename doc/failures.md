@@ -67,3 +67,12 @@ Each note gives what failed, its cause and its fix.
 40. A free-running confirmation whose pumps started from their operating point lost 12 to 20 mV of vraw in the first 100 ns, and the 0.1 dB surplus needed about 5 us to win it back, so a 3 us run read vreg 1.133 V at a power that holds. The confirmation starts with the pump nodes at the nearest trial's mean voltages.
 41. A waveform left from an earlier run could be read as a new one when ngspice failed. Each run deletes its output first.
 42. The match against the first bench antenna (1383 ohm, 349 nH) gave only 5.5 dB of return loss at the threshold. The alternating match and power search converged in two rounds on 798 ohm and 556 nH.
+
+## Light load and load steps
+
+43. With no load, vreg rose above vraw (1.33 to 1.39 V at ss_cold and 1.3 V) after a forced ramp, because the OTA's tail and the lift current fed to the Miller node flowed through the Miller capacitor into vreg while the pass gate slewed off, and only the divider discharged vreg. A sink on vreg, driven by the lift's limited current, takes up to about 6 uA off vreg during such transients.
+44. A 3 uA step after that rise dropped vreg to 0.66 V and asserted the reset, because the pass gate had slewed to its rail, so test mode was lost in the testmode bench at ss_cold. Note 43 fixed it.
+45. At ss_cold on a 10 us ramp the bias started only at vraw 1.23 V, because its start-up leaker stack (L 20 um) was too weak. The stack was shortened to L 8 um.
+46. vfb lagged vreg by about 20 mV on fast ramps, from 1.25 Mohm of divider against the input pair's gate, so the regulator acted late. A 0.2 pF capacitor from vreg to vfb cancels the lag. At 0.8 pF or more it lifts vtap during start-up and the reset releases below 1.00 V.
+47. The overshoot detector fired late on a 1.95 V ramp (1.28 V peak). A full copy of the vfb branch as detector and a 3-unit lift limit give 1.254 V.
+48. A 3 uA step from no load still dips vreg to 1.117 to 1.128 V. At no load the pass device carries about 0.5 uA, so the step needs 60 to 70 mV more gate drive, and the Miller capacitor takes it from vreg before the 0.25 uA OTA moves the gate. Attempts recorded: a pull-down three times stronger or starting earlier (0 to 4 mV better, more start-up overshoot), LVT devices in the pull-down mirror (leak at ff_hot), the pull-down on the pass gate instead of the Miller node (no change), 5 to 10 pF of MIM on vreg (3 to 5 mV better), a 5 pF Miller capacitor (15 mV better, more overshoot), a larger bleed (4 units give 1.128 to 1.139 V at 1.47 uA quiescent, 6 units 1.133 to 1.145 V at 1.82 uA). The row stays open. A class-AB OTA output or current-buffer compensation is needed.
