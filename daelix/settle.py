@@ -82,6 +82,9 @@ def extrapolate(time, value, span, max_correction=MAX_CORRECTION, max_spread=MAX
 
     spread = abs(taus[0] - taus[1]) / max(taus)
     if spread > max_spread:
+        # Steps of a few microvolts give time constants from the solver's noise.
+        if np.all(np.abs(steps) < FLAT):
+            return Settled(means[-1], means[-1], 0.0, math.inf, math.inf)
         raise Unsettled(f"time constants {taus[0]:.3g} s and {taus[1]:.3g} s differ by {spread:.0%}")
 
     correction = steps[-1] * ratios[-1] / (1 - ratios[-1])

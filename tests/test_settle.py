@@ -42,6 +42,14 @@ def test_flat_tail_gives_last_mean():
     assert result.correction == 0
 
 
+def test_noise_floor_with_unequal_time_constants_gives_last_mean():
+    time = np.linspace(0, 4e-6, 8001)
+    value = 1.191 + 20e-6 * np.exp(-time / 0.5e-6) + 5e-6 * np.exp(-time / 3e-6)
+    result = settle.extrapolate(time, value, 2e-6)
+    assert result.final == pytest.approx(value[-1], abs=10e-6)
+    assert result.correction == 0
+
+
 def test_a_halved_time_constant_moves_the_answer():
     time, slow = exponential(1.0, 1.1, 8e-6, length=30e-6, points=60001)
     _, fast = exponential(1.0, 1.1, 4e-6, length=30e-6, points=60001)
