@@ -7,7 +7,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it. Each finding below is a failing case
 worked through the plan, with its severity, the fix taken and the run that covers it. Later cases came from a
-second reading of the plan and the specification.
+second reading of the plan and the specification, and from whole-circuit runs of the first circuit that changed
+the regulator and added benches.
 
 1. Findings on the plan
 -----------------------
@@ -77,4 +78,12 @@ The table below lists the cases of the second reading and where each stands.
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 4  | The 3 uA test load had no bias connection and was never      | medium    | ib_load from the bias mirrored in testif, load switched on | test_load_on, test_load_off           |
 |    | measured                                                     |           | and off by command in the testmode bench                   |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 5  | With no load after a fast raw-rail ramp, current through the | high      | Sink on vreg driven by the lift, 0.2 pF from vreg to vfb,  | vreg_light_load, vreg_step_off,       |
+|    | Miller capacitor lifts vreg above vraw, and a 3 uA step then |           | standing bleed on vreg. The dip on a step from no load     | reset_through_step, vreg_step_on      |
+|    | collapses vreg and asserts the reset                         |           | (1.117 V) is still open                                    | (pending)                             |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 6  | A running tag stepped from -6 dBm to +10 dBm drives vraw to  | high      | None yet. A one-shot fast path on the shunt gate met the   | vraw_step_limit, step_device_stress   |
+|    | 2.24 V (tt) and 2.55 V (ss_cold), since the limiter's shunt  |           | step but left 4 mV of clamp margin and 2.85 uA of leakage  | (pending)                             |
+|    | gate discharges slowly                                       |           | at ff_hot                                                  |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
