@@ -18,7 +18,7 @@ The table below lists the findings of the first review.
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | No | Failing case                                                 | Severity  | Fix                                                        | Covered by                            |
 +====+==============================================================+===========+============================================================+=======================================+
-| 1  | Multiplier sized for 3 uA only, while the raw rail also     | high      | Sizing also at 4.2 uA and 1.2 V, body-effect shift printed | sizing table, efficiency (pending)    |
+| 1  | Multiplier sized for 3 uA only, while the raw rail also      | high      | Sizing also at 4.2 uA and 1.2 V, body-effect shift printed | sizing table, efficiency              |
 |    | feeds bias, OTA, divider and reset (about 4.2 uA)            |           | beside the table                                           |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 2  | A threshold-set limiter knee moves 0.45 to 0.7 V over        | high      | NMOS sense chain, inverting gain stage and PMOS shunt,     | limloop clamp rows, vraw_limit        |
@@ -36,7 +36,7 @@ The table below lists the findings of the first review.
 | 6  | A short RF run that starts high reads a passing value before | high      | Final value from two slopes, no figure when the correction | rf rows, tests/test_settle.py         |
 |    | the rail has settled                                         |           | exceeds 20 mV or the time constants differ by 20%          |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
-| 7  | Bisection power search and the match overrun the CI time     | medium    | Threshold-state search, match outside CI, return-loss goal | efficiency (pending), goal rl_db      |
+| 7  | Bisection power search and the match overrun the CI time     | medium    | Threshold-state search, match outside CI, return-loss goal | efficiency, goal rl_db                |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 8  | An unbiased reset comparator lets por_n follow vreg at low   | high      | Comparator and pass gate default to reset and on without   | por rows, reset_while_low             |
 |    | supply and still reads a passing hysteresis                  |           | tail current, LVT mirrors work from 1.0 V at ss_cold       |                                       |
