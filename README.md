@@ -57,4 +57,4 @@ Run the tests alone with `make test`. Other targets are `make sizing N=1..5 IDC=
 
 ## 5. Whole-circuit run time
 
-One RF microsecond of the whole circuit costs about 55 CPU seconds on one core. The figure comes from the rf bench at tt on commit e6836da (`signoff sim signoff/frontend.toml rf --corner tt`), which ran 8 us of RF with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim, and took 440 s of user time. The same run took 467 s at ss_cold and 410 s at ff_hot. This is almost twice the plan's estimate of 30 s. At reltol 1e-4 the same circuit took about 100 s per RF microsecond, so the decks that run the RF set reltol 1e-3, which moved the overdrive figures by less than 2 mV.
+One RF microsecond of the whole circuit costs about 55 CPU seconds on one core. The figure comes from the rf bench at tt on commit e6836da (`signoff sim signoff/frontend.toml rf --corner tt`), which ran 8 us of RF with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim, and took 440 s of user time. The same run took 467 s at ss_cold and 410 s at ff_hot. This is almost twice the plan's estimate of 30 s. The overdrive bench at tt took 617 s of CPU at reltol 1e-4 against 277 s at 1e-3, and its figures moved by less than 2 mV, so the decks that run the RF set reltol 1e-3.
