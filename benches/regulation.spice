@@ -5,12 +5,7 @@ regulation: regulated rail at the corner's raw rail and 3 uA, dropout at 1.2 V
 
 .include ../spice/supply.spice
 
-* The logic's leakage stand-in. Keep both device lines identical to the logic
-* level's, so that every bench loads vreg alike.
-.subckt leakage vreg vss
-xleakn  vreg vss  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=260 nf=1 ad=75.4 as=75.4 pd=520.58 ps=520.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xleakp  vss  vreg vreg vreg sky130_fd_pr__pfet_01v8_hvt L=0.15 W=340 nf=1 ad=98.6 as=98.6 pd=680.58 ps=680.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-.ends leakage
+.include leakage.spice
 
 .param iload=3e-6
 

@@ -261,6 +261,8 @@ def controller_copy(folder):
     text = (ROOT / "benches" / "logic.spice").read_text()
     text = text.replace("$ROOT", str(ROOT))
     text = os.path.expandvars(text)
+    text = re.sub(r"^(\.include\s+)(?![/$])(\S+)", lambda found: found[1] + str(ROOT / "benches" / found[2]),
+                  text, flags=re.MULTILINE)
     if "$" in re.sub(r"\$ .*", "", text):
         raise SearchError("benches/logic.spice names an unset variable")
     path = folder / "logic.spice"
