@@ -31,19 +31,47 @@ The top cell `frontend` has the ports rf, vss, vraw, vreg, vref, vref_ok, por_n,
 
 ## 3. Results
 
-The table below gives the figures of the first circuit, each from `signoff sim signoff/frontend.toml BENCH --corner CORNER` on the schematic netlists that xschem writes under build/cells/. Figures not yet met are listed in signoff/pending with their reasons.
+The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 29acc12 (`signoff run signoff/frontend.toml`, verdict SIGNOFF OPEN apart from the return-loss goal, which then had no figure). Every figure comes from the schematic netlists that xschem writes under build/cells, with the estimated wire loads and no extracted layout. Where a row runs at two conditions (vdd 1.3 and 1.95 V, two ramps or two load currents), the worse figure is shown. Rows marked open stand in signoff/pending with their reasons, as do the model, the drawn blocks, the OpenROAD flow of the controller, three of the four planted faults and the datasheet, which are not built yet.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| regulation.vreg (V) | 1.191 | 1.190 | 1.189 | 1.14 to 1.26 |
-| por.vrise (V) | 1.046 | 1.047 | 1.040 | 1.00 to 1.10 |
-| por.hyst_mv (mV) | 58.2 | 48.1 | 58.0 | at least 40 |
-| quiescent.iq_ua (uA, vraw 1.4 V) | 1.067 | | | at most 1.5 at tt |
-| regloop.pm_deg, no load (deg) | 71.7 | 72.4 | 114 | at least 45 |
-| limloop.pm_deg, 10 uA (deg) | 79.1 | 76.9 | 82.8 | at least 45 |
-| limloop.vclamp_1m (V) | 1.862 | 2.351 | 1.312 | at most 1.85 (own) |
+| Row | tt | ss_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|
+| vreg_typical (V) | 1.191 |  |  | 1.14 to 1.26 | met |
+| vreg (V) | 1.191 | 1.191 | 1.185 | 1.14 to 1.26 | met |
+| por_released (V) | 1.191 | 1.191 | 1.185 | at least 1 | met |
+| vraw_limit (V) | 1.747 | 1.900 | 1.590 | at most 1.95 | met |
+| efficiency (%) | 21.6 |  |  | at least 3 | met |
+| sensitivity (dBm) | -18.0 |  |  | at most -10 | met (stretch) |
+| por_release (V) | 1.048 | 1.055 | 1.043 | 1 to 1.1 | met |
+| por_hysteresis (mV) | 69.8 | 65.7 | 78.7 | at least 40 | met |
+| por_release_mismatch (V), 3 sigma of 30 | 1.019 to 1.074 |  |  | 1 to 1.1 | met |
+| por_hysteresis_mismatch (mV), 3 sigma of 30 | 63.1 to 75.9 |  |  | at least 40 | met |
+| quiescent (uA) | 1.447 |  |  | at most 1.5 | met |
+| vreg_mismatch (V), 3 sigma of 30 | 1.153 to 1.218 |  |  | 1.14 to 1.26 | met |
+| regulator_stability (deg) | 94.7 | 95.4 | 86.2 | at least 45 | met |
+| limiter_stability (deg) | 88.3 | 87.5 | 89.2 | at least 45 | met |
+| startup_regulator (V) | 1.191 | 1.189 | 1.185 | 1.14 to 1.26 | met |
+| startup_reset (V) | 1.191 | 1.189 | 1.185 | at least 1 | met |
+| probe_accuracy (mV) | 1.479 | 2.104 | 1.184 | at most 15 | met |
+| logic_bench | 0 |  |  | at most 0 | met |
+| logic_reset | 0 |  |  | at most 0 | met |
+| device_stress (V) | 2.942 | 3.055 | 2.839 | at most 3.6 | met |
+| rf_peak (V) | 1.830 | 1.765 | 1.988 | at most 3.6 | met |
+| clamp_low_current (V) | 1.536 | 1.683 | 1.357 | at least 1.27 | met |
+| clamp_high_current (V) | 1.609 | 1.732 | 1.491 | at most 1.85 | met |
+| por_reassertion (V) | 0.978 | 0.990 | 0.964 | at least 0.9 | met |
+| reset_while_low (V) | 0.003 | 0.0035 | 0.001 | at most 0.1 | met |
+| reset_reference_late (V) | 0.0024 | 0.003 | 0.0025 | at most 0.1 | met |
+| vreg_overshoot (V) | 1.191 | 1.190 | 1.213 | at most 1.26 | met |
+| test_load_on (uA) | 2.789 | 2.095 | 3.966 | 2.85 to 3.15 | open |
+| test_load_off (nA) | 0.020 | 0.0000002 | 2.826 | at most 10 | met |
+| vraw_step_limit (V) | 2.199 | 2.503 | 1.718 | at most 1.95 | open |
+| step_device_stress (V) | 3.435 | 3.711 | 2.979 | at most 3.6 | open |
+| vreg_light_load (V) | 1.254 | 1.252 | 1.254 | at most 1.26 | met |
+| vreg_step_on (V) | 1.120 | 1.124 | 1.117 | at least 1.14 | open |
+| vreg_step_off (V) | 1.243 | 1.241 | 1.237 | at most 1.26 | met |
+| reset_through_step (V) | 1.120 | 1.124 | 1.117 | at least 1 | met |
 
-The whole circuit's run time is given in section 5.
+The efficiency bench of that run found the threshold at -18.10 dBm available and confirmed -18.00 dBm, where the core showed 33.4 dB of return loss against the bench antenna. The bench took 309 s of CPU. The whole run took 8.5 minutes of wall time on 8 cores.
 
 ## 4. Use
 
