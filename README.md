@@ -31,7 +31,7 @@ The top cell `frontend` has the ports rf, vss, vraw, vreg, vref, vref_ok, por_n,
 
 ## 3. Results
 
-The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 29acc12 (`signoff run signoff/frontend.toml`, verdict SIGNOFF OPEN apart from the return-loss goal, which then had no figure). Every figure comes from the schematic netlists that xschem writes under build/cells, with the estimated wire loads and no extracted layout. Where a row runs at two conditions (vdd 1.3 and 1.95 V, two ramps or two load currents), the worse figure is shown. Rows marked open stand in signoff/pending with their reasons, as do the model, the drawn blocks, the OpenROAD flow of the controller, three of the four planted faults and the datasheet, which are not built yet.
+The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 29acc12 (`signoff run signoff/frontend.toml`, verdict SIGNOFF OPEN apart from the return-loss goal, which then had no figure). Every figure comes from the schematic netlists that xschem writes under build/cells, with the estimated wire loads and no extracted layout. Where a row runs at two conditions (vdd 1.3 and 1.95 V, two ramps or two load currents), the worse figure is shown. Rows marked open stand in signoff/pending with their reasons, as do the model, the drawn blocks, the OpenROAD flow of the controller, two of the four planted faults and the datasheet, which are not built yet. The planted faults built so far (a reversed shift in the controller and a reversed hysteresis switch in the reset comparator) are caught.
 
 | Row | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|
