@@ -31,7 +31,7 @@ The top cell `frontend` has the ports rf, vss, vraw, vreg, vref, vref_ok, por_n,
 
 ## 3. Results
 
-The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 29acc12 (`signoff run signoff/frontend.toml`, verdict SIGNOFF OPEN apart from the return-loss goal, which then had no figure). Every figure comes from the schematic netlists that xschem writes under build/cells, with the estimated wire loads and no extracted layout. Where a row runs at two conditions (vdd 1.3 and 1.95 V, two ramps or two load currents), the worse figure is shown. Rows marked open stand in signoff/pending with their reasons, as do the model, the drawn blocks, the OpenROAD flow of the controller, two of the four planted faults and the datasheet, which are not built yet. The planted faults built so far (a reversed shift in the controller and a reversed hysteresis switch in the reset comparator) are caught.
+The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 08d0862 (`signoff run signoff/frontend.toml`, verdict SIGNOFF OPEN). Every figure comes from the schematic netlists that xschem writes under build/cells, with the estimated wire loads and no extracted layout. Where a row runs at two conditions (vdd 1.3 and 1.95 V, two ramps or two load currents), the worse figure is shown. Rows marked open stand in signoff/pending with their reasons, as do the model, the drawn blocks, the OpenROAD flow of the controller, two of the four planted faults and the datasheet, which are not built yet. The planted faults built so far (a reversed shift in the controller and a reversed hysteresis switch in the reset comparator) are caught.
 
 | Row | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|
@@ -70,8 +70,9 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | vreg_step_on (V) | 1.120 | 1.124 | 1.117 | at least 1.14 | open |
 | vreg_step_off (V) | 1.243 | 1.241 | 1.237 | at most 1.26 | met |
 | reset_through_step (V) | 1.120 | 1.124 | 1.117 | at least 1 | met |
+| return_loss (dB) | 33.4 |  |  | at least 10 | met (goal) |
 
-The efficiency bench of that run found the threshold at -18.10 dBm available and confirmed -18.00 dBm, where the core showed 33.4 dB of return loss against the bench antenna. The bench took 309 s of CPU. The whole run took 8.5 minutes of wall time on 8 cores.
+The efficiency bench of that run found the threshold at -18.10 dBm available and confirmed -18.00 dBm, where the core showed 33.4 dB of return loss against the bench antenna. The bench took 309 s of CPU. The whole run took 8.9 minutes of wall time on 8 cores, and both planted faults were caught.
 
 ## 4. Use
 
