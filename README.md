@@ -72,7 +72,7 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | reset_through_step (V) | 1.120 | 1.124 | 1.117 | at least 1 | met |
 | return_loss (dB) | 33.4 |  |  | at least 10 | met (goal) |
 
-The efficiency bench of that run found the threshold at -18.10 dBm available and confirmed -18.00 dBm, where the core showed 33.4 dB of return loss against the bench antenna. The bench took 309 s of CPU. The whole run took 8.9 minutes of wall time on 8 cores, and both planted faults were caught.
+The efficiency bench of that run found the threshold at -18.10 dBm available and confirmed -18.00 dBm, where the core showed 33.4 dB of return loss against the bench antenna. The bench took 347 s of CPU. The whole run took 8.9 minutes of wall time on 8 cores, and both planted faults were caught.
 
 ## 4. Use
 
