@@ -40,7 +40,7 @@ Each note gives what failed, its cause and its fix.
 
 23. The testmode bench stopped with a time step too small at ff_hot and 1.3 V, in the test load's series diode stack, as the load switched on. The deck runs at reltol 1e-3, which leaves about 1 mV of resolution on the probe figure.
 24. The rf deck lacked `set num_threads=1`, so ngspice ran on two threads and the CPU time per RF microsecond was misread. Every deck now sets it.
-25. With vraw forced from 0 to 1.95 V in 10 us, vreg followed vraw to 1.92 V because the pass gate slewed at about 40 mV/us. The gate then overshot, vreg sagged below the release level, and test mode was lost before the load frame. This is still open and stands in the pending list under probe_accuracy and test_load_on.
+25. With vraw forced from 0 to 1.95 V in 10 us, vreg followed vraw to 1.92 V because the pass gate slewed at about 40 mV/us. The gate then overshot, vreg sagged below the release level, and test mode was lost before the load frame. The regulator rework of notes 26 and 43 fixed it, and the testmode bench now reads the probe and the load at every corner and both raw-rail levels.
 
 ## Regulator slew and reset, second pass
 
