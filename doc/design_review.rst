@@ -8,7 +8,7 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. Each finding below is a failing case
 worked through the plan, with its severity, the fix taken and the run that covers it. Later cases came from a
 second reading of the plan and the specification, and from whole-circuit runs of the first circuit that changed
-the regulator and added benches.
+the regulator and added benches. Figures in the later cases are from the clean-clone CI run of commit 08d0862.
 
 1. Findings on the plan
 -----------------------
@@ -84,6 +84,6 @@ The table below lists the cases of the second reading and where each stands.
 |    | collapses vreg and asserts the reset                         |           | (1.117 V) is still open                                    | (pending)                             |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 6  | A running tag stepped from -6 dBm to +10 dBm drives vraw to  | high      | None yet. A one-shot fast path on the shunt gate met the   | vraw_step_limit, step_device_stress   |
-|    | 2.24 V (tt) and 2.55 V (ss_cold), since the limiter's shunt  |           | step but left 4 mV of clamp margin and 2.85 uA of leakage  | (pending)                             |
+|    | 2.20 V (tt) and 2.50 V (ss_cold), since the limiter's shunt  |           | step but left 4 mV of clamp margin and 2.85 uA of leakage  | (pending)                             |
 |    | gate discharges slowly                                       |           | at ff_hot                                                  |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
