@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from daelix.settle import read_wrdata
+from daelix.settle import average, clip, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Operating point and run settings
@@ -128,31 +128,9 @@ def period_window(time, span, stop=None):
     return start, stop
 
 
-def _clip(time, value, start, stop):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise ValueError("need matching time and value arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time must not run backwards")
-    if not stop > start:
-        raise ValueError("window is empty")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    wave = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
-    return grid, wave
-
-
-def average(time, value, start, stop):
-    grid, wave = _clip(time, value, start, stop)
-    return np.trapezoid(wave, grid) / (stop - start)
-
-
 def phasor(time, value, start, stop, frequency=FREQUENCY):
     """First-harmonic amplitude as a complex number, cosine reference."""
-    grid, wave = _clip(time, value, start, stop)
+    grid, wave = clip(time, value, start, stop)
     product = wave * np.exp(-2j * math.pi * frequency * grid)
     return 2 * np.trapezoid(product, grid) / (stop - start)
 

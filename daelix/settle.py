@@ -45,6 +45,31 @@ class Settled:
 # Extrapolation
 # ------------------------------------------------------------------------------
 
+def clip(time, value, start, stop):
+    """Samples inside a window, with the window's edges interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise ValueError("need matching time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not run backwards")
+    if not stop > start:
+        raise ValueError("window is empty")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    wave = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return grid, wave
+
+
+def average(time, value, start, stop):
+    """Mean over a window. The samples themselves are integrated, since a
+    coarse grid would alias the RF ripple."""
+    grid, wave = clip(time, value, start, stop)
+    return np.trapezoid(wave, grid) / (stop - start)
+
+
 def window_means(time, value, span):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -57,14 +82,8 @@ def window_means(time, value, span):
     if not span > 0 or time[-1] - time[0] < span * (1 - 1e-9):
         raise ValueError(f"waveform covers {time[-1] - time[0]:.3g} s, less than the span {span:.3g} s")
 
-    # Integrate the samples themselves, since a coarse grid would alias the RF ripple.
     edges = np.linspace(time[-1] - span, time[-1], WINDOWS + 1)
-    means = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time > start) & (time < stop)
-        grid = np.concatenate([[start], time[inside], [stop]])
-        wave = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
-        means.append(np.trapezoid(wave, grid) / (stop - start))
+    means = [average(time, value, start, stop) for start, stop in zip(edges[:-1], edges[1:])]
     return np.array(means), span / WINDOWS
 
 
