@@ -11,7 +11,7 @@ CONFIGS  = $(wildcard signoff/*.toml)
 # xschem wants a writable ~/.xschem, and parallel runs share no undo files
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists rtl sizing match typ corners mc test check clean
+.PHONY: all netlists rtl sizing match typ corners mc crossings test check clean
 
 all: netlists rtl
 
@@ -53,6 +53,25 @@ corners: all
 
 mc: all
 	for bench in por regulation; do signoff sim signoff/frontend.toml $$bench --corner tt --samples 30 || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Crossings, run by hand outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS       = ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_low_rc ff_high_rc
+CROSS_BLOCKS    = limloop limstep regloop regulation linestep loadstep por startup
+# The rf bench has no forced supply, so ff_hot_low would repeat ff_hot.
+CROSS_WHOLE     = sf_cold sf_hot fs_cold fs_hot ss_low_rc ff_high_rc
+
+# A failed run leaves no table, and the table writer then stops.
+crossings: all
+	rm -rf build/crossings
+	{ for corner in $(CROSSINGS); do for bench in $(CROSS_BLOCKS); do echo $$corner $$bench; done; done; \
+	  for corner in $(CROSS_WHOLE); do echo $$corner rf; done; } | \
+	xargs -P $${JOBS:-2} -n 2 sh -c 'mkdir -p build/crossings/$$0; \
+	    signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
+	        --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1; true'
+	$(PYTHON) -m daelix.crossings build/crossings --output doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

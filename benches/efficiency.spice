@@ -19,7 +19,9 @@ cstore  vraw  0  20p
 
 vref    vref_src  0  {vref}
 rref    vref_src  vref_die  10k
-vok     ok_src  0  1.2
+* The reset is held by vref_ok for the first 0.2 us, as in the rf deck, so
+* each trial starts in reset with no initial condition on por_n.
+vok     ok_src  0  pwl(0 0 200n 0 210n 1.2)
 rok     ok_src  vref_ok  10k
 
 rclk    test_clk   0  50

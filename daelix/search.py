@@ -302,7 +302,7 @@ def write_deck(setup, name, pav_dbm, vraw, hold, stop, save_from, max_step, vect
     ]
     if hold:
         lines += ["vhold   hold  0  {vhold}", "rhold   hold  vraw  1"]
-    start = ["v(vraw)={vhold}", "v(vreg)=1.14", "v(por_n)=0"]
+    start = ["v(vraw)={vhold}", "v(vreg)=1.14"]
     start += [f"v({MULTIPLIER}.{node})={value:.6f}" for node, value in (pumps or {}).items()]
     lines += [
         ".ic " + " ".join(start),
