@@ -7,13 +7,16 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    = multiplier limiter bias regulator por testif
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  = build/layout/multiplier.gds
 
 # xschem wants a writable ~/.xschem, and parallel runs share no undo files
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists rtl sizing match typ corners mc test check clean
+.PHONY: all netlists rtl layout sizing match typ corners mc test check clean
 
-all: netlists rtl
+# signoff reads the drawn blocks' GDS, so the build draws them
+all: netlists rtl $(LAYOUTS)
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -26,6 +29,23 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
+doc/%_layout.png: build/layout/%.gds layout/snapshot.py
+	klayout -zz -rd gds=$< -rd cell=$* -rd png=$@ -r layout/snapshot.py
+
+layout: netlists $(LAYOUTS)
+	signoff run signoff/multiplier.toml
+	$(MAKE) doc/multiplier_layout.png
 
 # ------------------------------------------------------------------------------
 # Design runs

@@ -78,3 +78,9 @@ Each note gives what failed, its cause and its fix.
 48. A 3 uA step from no load still dips vreg to 1.117 to 1.128 V. At no load the pass device carries about 0.5 uA, so the step needs 60 to 70 mV more gate drive, and the Miller capacitor takes it from vreg before the 0.25 uA OTA moves the gate. Attempts recorded: a pull-down three times stronger or starting earlier (0 to 4 mV better, more start-up overshoot), LVT devices in the pull-down mirror (leak at ff_hot), the pull-down on the pass gate instead of the Miller node (no change), 5 to 10 pF of MIM on vreg (3 to 5 mV better), a 5 pF Miller capacitor (15 mV better, more overshoot), a larger bleed (4 units give 1.128 to 1.139 V at 1.47 uA quiescent, 6 units 1.133 to 1.145 V at 1.82 uA). The row stays open. A class-AB OTA output or current-buffer compensation is needed.
 49. The rf bench started vraw at a fixed 1.40 V with the pumps at their operating point and vreg forced to 0.95 V. The limiter loop then rang for microseconds (vraw from 2.05 V down to 0.68 V over the corners) and vreg never settled in the run. vraw now starts on each corner's own clamp level through a 45 uA pre-charge current that fades in 20 ns, and the reset is held by vref_ok for the first 0.2 us.
 50. With the rails settled to microvolts, two window steps of 9 and 2 uV gave time constants 40% apart, and the extrapolation refused a figure. A tail whose steps are all under 0.2 mV is now taken as settled in that case too, as it already was when the steps changed sign.
+
+## Multiplier layout
+
+51. The first drawn multiplier left 0.2 um between the metal3 pads of each via2 and the via3 above it, so LVS found every capacitor top plate on a net of its own. One metal3 pad now covers both vias of a stack.
+52. The metal3 bridge meant to join the two pump capacitors' bottom plates was drawn around the stage boundary and ended 1.07 um short of the first plate, and LVS found the second pump capacitor off rf. The bridge now spans the gap between the plates.
+53. Into a 4.2 uA current sink at -10 dBm, the multiplier alone ran its rail to 5.26 V at tt and 7.0 V at ss_cold, far past the native devices' rating, and at ss_cold the rail was still rising after 40 us (the extrapolation refused a figure). The block bench loads it with the budget's 4.2 uA at 1.2 V as a resistor, which settles in 16 us at 2.12 V (ff_hot) to 4.00 V (ss_cold).
