@@ -55,6 +55,16 @@ set mim   [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w 22 l 22]
 load multiplier
 
+# Strip centres, gate contact rows and ring columns of the generated devices,
+# from each device's origin. With botc 0 the fingers sit 0.31 um low.
+set lower_strip  0.595
+set upper_strip  1.19
+set strip_half   0.115
+set lower_gate   {3.505 3.735}
+set upper_gate   {4.005 4.235}
+set lower_ring   1.265
+set upper_ring   1.86
+
 # ------------------------------------------------------------------------------
 # One stage
 # ------------------------------------------------------------------------------
@@ -65,6 +75,9 @@ load multiplier
 
 proc stage {x0} {
     global lower upper mim pitch lower_x upper_x in_y pump_y pump_cap_y store_cap_y rail
+    global lower_strip upper_strip strip_half lower_gate upper_gate lower_ring upper_ring
+    lassign $lower_gate lower_gate_low lower_gate_high
+    lassign $upper_gate upper_gate_low upper_gate_high
 
     set xl [expr {$x0 + $lower_x}]
     set xu [expr {$x0 + $upper_x}]
@@ -74,28 +87,31 @@ proc stage {x0} {
     place $mim   $xu $store_cap_y
 
     # lower diode, gate onto the left strip
-    rect metal1 [expr {$xl - 0.71}] 3.30 [expr {$xl - 0.48}] 3.735
-    rect metal1 [expr {$xl - 0.71}] 3.505 [expr {$xl + 0.43}] 3.735
-    rect metal1 [expr {$xl - 0.755}] [expr {$in_y - 0.3}] [expr {$xl - 0.435}] [expr {$in_y + 0.3}]
-    via via1 [expr {$xl - 0.595}] $in_y 0.13 0.16
-    rect metal1 [expr {$xl + 0.435}] [expr {$pump_y - 0.3}] [expr {$xl + 0.755}] [expr {$pump_y + 0.3}]
-    via via1 [expr {$xl + 0.595}] $pump_y 0.13 0.16
+    set left  [expr {$xl - $lower_strip}]
+    set right [expr {$xl + $lower_strip}]
+    rect metal1 [expr {$left - $strip_half}] 3.30 [expr {$left + $strip_half}] $lower_gate_high
+    rect metal1 [expr {$left - $strip_half}] $lower_gate_low [expr {$xl + 0.43}] $lower_gate_high
+    rect metal1 [expr {$left - 0.16}] [expr {$in_y - 0.3}] [expr {$left + 0.16}] [expr {$in_y + 0.3}]
+    via via1 $left $in_y 0.13 0.16
+    rect metal1 [expr {$right - 0.16}] [expr {$pump_y - 0.3}] [expr {$right + 0.16}] [expr {$pump_y + 0.3}]
+    via via1 $right $pump_y 0.13 0.16
 
     # upper diode, gates onto the middle strip, outer strips joined below
-    rect metal1 [expr {$xu - 0.115}] 3.80 [expr {$xu + 0.115}] 4.235
-    rect metal1 [expr {$xu - 1.025}] 4.005 [expr {$xu + 1.025}] 4.235
+    set outer [expr {$xu + $upper_strip}]
+    rect metal1 [expr {$xu - $strip_half}] 3.80 [expr {$xu + $strip_half}] $upper_gate_high
+    rect metal1 [expr {$xu - 1.025}] $upper_gate_low [expr {$xu + 1.025}] $upper_gate_high
     rect metal1 [expr {$xu - 0.16}] [expr {$pump_y - 0.3}] [expr {$xu + 0.16}] [expr {$pump_y + 0.3}]
     via via1 $xu $pump_y 0.13 0.16
     foreach side {-1 1} {
-        set xs [expr {$xu + $side * 1.19}]
-        rect metal1 [expr {$xs - 0.115}] -4.70 [expr {$xs + 0.115}] -4.10
+        set xs [expr {$xu + $side * $upper_strip}]
+        rect metal1 [expr {$xs - $strip_half}] -4.70 [expr {$xs + $strip_half}] -4.10
     }
-    rect metal1 [expr {$xu - 1.305}] -4.70 [expr {$xu + 1.305}] -4.35
-    rect metal1 [expr {$xu + 1.03}] [expr {$in_y - 0.3}] [expr {$xu + 1.35}] [expr {$in_y + 0.3}]
-    via via1 [expr {$xu + 1.19}] $in_y 0.13 0.16
+    rect metal1 [expr {$xu - $upper_strip - $strip_half}] -4.70 [expr {$outer + $strip_half}] -4.35
+    rect metal1 [expr {$outer - 0.16}] [expr {$in_y - 0.3}] [expr {$outer + 0.16}] [expr {$in_y + 0.3}]
+    via via1 $outer $in_y 0.13 0.16
 
     # pump node, lower diode to upper diode and up to the pump capacitor
-    rect metal2 [expr {$xl + 0.4}] [expr {$pump_y - 0.25}] [expr {$xu + 0.25}] [expr {$pump_y + 0.25}]
+    rect metal2 [expr {$right - 0.2}] [expr {$pump_y - 0.25}] [expr {$xu + 0.25}] [expr {$pump_y + 0.25}]
     rect metal2 [expr {$xu - 0.25}] [expr {$pump_y - 0.25}] [expr {$xu + 0.25}] 6.8
     via via2 $xu 6.4 0.2 0.4
     via via3 $xu 7.4 0.25 0.4
@@ -111,10 +127,11 @@ proc stage {x0} {
     rect metal4 [expr {$xu - 1.0}] -10.9 [expr {$xu + 1.0}] -7.0
 
     # stage output along to the next stage's input
-    rect metal2 [expr {$xu + 1.0}] [expr {$in_y - 0.25}] [expr {$x0 + $pitch + $lower_x - 0.4}] [expr {$in_y + 0.25}]
+    set next [expr {$x0 + $pitch + $lower_x - $lower_strip}]
+    rect metal2 [expr {$outer - 0.2}] [expr {$in_y - 0.25}] [expr {$next + 0.2}] [expr {$in_y + 0.25}]
 
     # rings down to the vss rail
-    foreach xc [list [expr {$xl - 1.265}] [expr {$xl + 1.265}] [expr {$xu - 1.86}] [expr {$xu + 1.86}]] {
+    foreach xc [list [expr {$xl - $lower_ring}] [expr {$xl + $lower_ring}] [expr {$xu - $upper_ring}] [expr {$xu + $upper_ring}]] {
         rect metal1 [expr {$xc - 0.115}] [lindex $rail 1] [expr {$xc + 0.115}] -4.0
     }
 }
@@ -127,7 +144,7 @@ stage $pitch
 # ------------------------------------------------------------------------------
 
 # first stage input on vss
-rect metal2 0.75 [expr {$in_y - 0.25}] [expr {$lower_x - 0.4}] [expr {$in_y + 0.25}]
+rect metal2 0.75 [expr {$in_y - 0.25}] [expr {$lower_x - $lower_strip + 0.2}] [expr {$in_y + 0.25}]
 rect metal2 0.75 [lindex $rail 0] 1.25 [expr {$in_y + 0.25}]
 
 # vss rail, metal1 to metal3, joining the storage capacitors' bottom plates
