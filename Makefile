@@ -59,8 +59,9 @@ BENCHES = rf overdrive efficiency testmode por quiescent regulation regloop liml
 sizing:
 	$(PYTHON) -m daelix.sizing --stages $(N) --idc $(IDC) --vdc $(VDC)
 
-# d_cosim needs the controller image, and the match reads the netlists
-match: netlists rtl
+# d_cosim needs the controller image, and the match reads the extracted core
+match: all
+	signoff extract signoff/frontend.toml multiplier limiter
 	$(PYTHON) -m daelix.match
 
 typ: all

@@ -12,6 +12,7 @@ from daelix import search
 from daelix.search import Antenna, SearchError
 
 CELLS = ["multiplier", "limiter", "bias", "regulator", "por", "testif"]
+DRAWN = ["multiplier", "limiter"]      # matched on their extracted netlists
 ROUNDS = 4
 CONVERGED_DB = 25.0         # return loss of the used antenna at its own threshold
 
@@ -70,6 +71,12 @@ def render(antenna, core, pmin_dbm):
 # Typical corner outside signoff
 # ------------------------------------------------------------------------------
 
+def netlist_of(cell):
+    if cell in DRAWN:
+        return search.ROOT / "build" / "extracted" / f"{cell}.spice"
+    return search.ROOT / "build" / "cells" / f"{cell}.spice"
+
+
 def typical_setup(folder):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -85,9 +92,9 @@ def typical_setup(folder):
 
     parts = []
     for cell in CELLS:
-        path = search.ROOT / "build" / "cells" / f"{cell}.spice"
+        path = netlist_of(cell)
         if not path.is_file():
-            raise SearchError(f"{path} is missing; run make netlists")
+            raise SearchError(f"{path} is missing; run make netlists and signoff extract")
         parts.append(path.read_text())
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(parts))
