@@ -78,3 +78,8 @@ Each note gives what failed, its cause and its fix.
 48. A 3 uA step from no load still dips vreg to 1.117 to 1.128 V. At no load the pass device carries about 0.5 uA, so the step needs 60 to 70 mV more gate drive, and the Miller capacitor takes it from vreg before the 0.25 uA OTA moves the gate. Attempts recorded: a pull-down three times stronger or starting earlier (0 to 4 mV better, more start-up overshoot), LVT devices in the pull-down mirror (leak at ff_hot), the pull-down on the pass gate instead of the Miller node (no change), 5 to 10 pF of MIM on vreg (3 to 5 mV better), a 5 pF Miller capacitor (15 mV better, more overshoot), a larger bleed (4 units give 1.128 to 1.139 V at 1.47 uA quiescent, 6 units 1.133 to 1.145 V at 1.82 uA). The row stays open. A class-AB OTA output or current-buffer compensation is needed.
 49. The rf bench started vraw at a fixed 1.40 V with the pumps at their operating point and vreg forced to 0.95 V. The limiter loop then rang for microseconds (vraw from 2.05 V down to 0.68 V over the corners) and vreg never settled in the run. vraw now starts on each corner's own clamp level through a 45 uA pre-charge current that fades in 20 ns, and the reset is held by vref_ok for the first 0.2 us.
 50. With the rails settled to microvolts, two window steps of 9 and 2 uV gave time constants 40% apart, and the extrapolation refused a figure. A tail whose steps are all under 0.2 mV is now taken as settled in that case too, as it already was when the steps changed sign.
+
+## Probe on vreg
+
+51. Channel 2 was a transmission gate from vreg to the pad, so selecting vreg after vss shared the pad's 10 pF with vreg and took vreg to 0.93 to 0.96 V at vraw 1.3 V, below the re-assertion level. A weaker gate cannot both spare vreg and read it into 1 Mohm. Channel 2 is now a two-stage buffer on vraw with vreg on its input gate, biased from the channel's enable through 1 Mohm, so the pad's charge comes from vraw. The testmode bench reads vreg from a pad left at vraw and from a discharged pad: vreg stays within 1.164 to 1.199 V and the pad within 2.8 mV of vreg at every corner and both raw-rail levels.
+52. The buffer's first output device, a standard-VT pfet_01v8, could not lift the pad above 0.87 V at vraw 1.3 V (ss_cold), because the OTA output cannot fall below the pair's source. An LVT device of L 0.5 um fixed that but leaked 278 nA into the pad at ff_hot with its gate at vraw. LVT W/L 8/1 in four fingers gives the headroom and leaks 0.03 nA.
