@@ -275,12 +275,12 @@ C {devices/lab_pin.sym} 1060 1230 0 1 {name=lMKD_d sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1020 1260 0 0 {name=lMKD_g sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1060 1290 0 1 {name=lMKD_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 1260 0 1 {name=lMKD_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1260 0 0 {name=MSK L=0.5 W=10 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1260 0 0 {name=MSK L=0.5 W=30 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1230 0 1 {name=lMSK_d sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1440 1260 0 0 {name=lMSK_g sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1480 1290 0 1 {name=lMSK_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 1260 0 1 {name=lMSK_b sig_type=std_logic lab=vss}
-T {ten of MKD: takes the Miller current off vreg} 1520 1190 0 0 0.2 0.2 {}
+T {thirty of MKD: takes the Miller current and the raw-rail surge off vreg} 1520 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 1260 0 0 {name=MBL L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1230 0 1 {name=lMBL_d sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1860 1260 0 0 {name=lMBL_g sig_type=std_logic lab=ib}
@@ -295,3 +295,7 @@ C {devices/capa.sym} 1400 1760 0 0 {name=cw_kd m=1 value=2f footprint=1206 devic
 C {devices/lab_pin.sym} 1400 1730 2 0 {name=lcw_kd_p lab=kd}
 C {devices/lab_pin.sym} 1400 1790 2 0 {name=lcw_kd_m lab=vss}
 T {wire estimate} 1430 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 1260 0 0 {name=CK model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1230 0 0 {name=lCK_t sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 2720 1290 0 0 {name=lCK_b sig_type=std_logic lab=vraw}
+T {3.2 pF from vraw: a rising raw rail opens the sink before vreg overshoots} 2780 1190 0 0 0.2 0.2 {}

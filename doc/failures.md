@@ -83,3 +83,7 @@ Each note gives what failed, its cause and its fix.
 
 51. Channel 2 was a transmission gate from vreg to the pad, so selecting vreg after vss shared the pad's 10 pF with vreg and took vreg to 0.93 to 0.96 V at vraw 1.3 V, below the re-assertion level. A weaker gate cannot both spare vreg and read it into 1 Mohm. Channel 2 is now a two-stage buffer on vraw with vreg on its input gate, biased from the channel's enable through 1 Mohm, so the pad's charge comes from vraw. The testmode bench reads vreg from a pad left at vraw and from a discharged pad: vreg stays within 1.164 to 1.199 V and the pad within 2.8 mV of vreg at every corner and both raw-rail levels.
 52. The buffer's first output device, a standard-VT pfet_01v8, could not lift the pad above 0.87 V at vraw 1.3 V (ss_cold), because the OTA output cannot fall below the pair's source. An LVT device of L 0.5 um fixed that but leaked 278 nA into the pad at ff_hot with its gate at vraw. LVT W/L 8/1 in four fingers gives the headroom and leaks 0.03 nA.
+
+## Raw-rail surge
+
+53. The linestep bench (vraw from 1.1 to 1.95 V at 2 V/us behind 160 kohm) put vreg at 1.287 V (tt), 1.280 V (ss_cold) and 1.274 V (ff_hot). At 1.1 V the pass device is in dropout with its gate near 0.2 V, and the Miller capacitor then carries the gate up with vreg, so vreg follows vraw until the overshoot detector has charged its mirror nodes with tens of nanoamperes, about 0.3 us after vreg passes 1.2 V. Tried: 2.8 units instead of 3.15 on the detector (1.244 to 1.259 V, but the detector conducts at rest, phase margin fell to 6 degrees at no load and vreg_mismatch to 1.132 V); 50 to 200 fF from vraw into the detector node (up to 1.36 V, the extra capacitance slows the node and the early lift pushes vreg up through the Miller capacitor); a capacitor-fed PMOS mirror into that node (1 to 2 mV, its diode has a threshold of dead zone); a lift of 6 or 10 fingers instead of 20 (10 to 15 mV); an NMOS floor on the deficit pull-down (ss_cold only). Fix: 3.2 pF from vraw into the sink's mirror node and a sink of 30 fingers instead of 10, so a rising raw rail opens the sink at once. vreg now peaks at 1.234, 1.221 and 1.252 V. The sink's leakage adds 20 nA to the quiescent current at tt (1.468 uA).
