@@ -377,11 +377,11 @@ C {devices/lab_pin.sym} 2780 1020 0 0 {name=lMNdiodec_g lab=ng}
 C {devices/lab_pin.sym} 2820 1050 2 0 {name=lMNdiodec_s lab=vss}
 C {devices/lab_pin.sym} 2820 1020 2 0 {name=lMNdiodec_b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 1020 0 0 {name=MNsink1a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 990 2 0 {name=lMNsink1a_d lab=sink}
+C {devices/lab_pin.sym} 3160 990 2 0 {name=lMNsink1a_d lab=trim_d}
 C {devices/lab_pin.sym} 3120 1020 0 0 {name=lMNsink1a_g lab=ng}
 C {devices/lab_pin.sym} 3160 1050 2 0 {name=lMNsink1a_s lab=sink1_1}
 C {devices/lab_pin.sym} 3160 1020 2 0 {name=lMNsink1a_b lab=vss}
-T {unit as the diode, 30 repeated for 3 uA} 3200 1010 0 0 0.2 0.2 {}
+T {two units as the diode: 200 nA into the trim mirror} 3200 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3480 1020 0 0 {name=MNsink1b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 990 2 0 {name=lMNsink1b_d lab=sink1_1}
 C {devices/lab_pin.sym} 3460 1020 0 0 {name=lMNsink1b_g lab=ng}
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 3800 1020 0 0 {name=lMNsink1c_g lab=ng}
 C {devices/lab_pin.sym} 3840 1050 2 0 {name=lMNsink1c_s lab=vss}
 C {devices/lab_pin.sym} 3840 1020 2 0 {name=lMNsink1c_b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1180 0 0 {name=MNsink2a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1150 2 0 {name=lMNsink2a_d lab=sink}
+C {devices/lab_pin.sym} 2820 1150 2 0 {name=lMNsink2a_d lab=trim_d}
 C {devices/lab_pin.sym} 2780 1180 0 0 {name=lMNsink2a_g lab=ng}
 C {devices/lab_pin.sym} 2820 1210 2 0 {name=lMNsink2a_s lab=sink2_1}
 C {devices/lab_pin.sym} 2820 1180 2 0 {name=lMNsink2a_b lab=vss}
@@ -407,427 +407,6 @@ C {devices/lab_pin.sym} 3500 1150 2 0 {name=lMNsink2c_d lab=sink2_2}
 C {devices/lab_pin.sym} 3460 1180 0 0 {name=lMNsink2c_g lab=ng}
 C {devices/lab_pin.sym} 3500 1210 2 0 {name=lMNsink2c_s lab=vss}
 C {devices/lab_pin.sym} 3500 1180 2 0 {name=lMNsink2c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1180 0 0 {name=MNsink3a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 1150 2 0 {name=lMNsink3a_d lab=sink}
-C {devices/lab_pin.sym} 3800 1180 0 0 {name=lMNsink3a_g lab=ng}
-C {devices/lab_pin.sym} 3840 1210 2 0 {name=lMNsink3a_s lab=sink3_1}
-C {devices/lab_pin.sym} 3840 1180 2 0 {name=lMNsink3a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1340 0 0 {name=MNsink3b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1310 2 0 {name=lMNsink3b_d lab=sink3_1}
-C {devices/lab_pin.sym} 2780 1340 0 0 {name=lMNsink3b_g lab=ng}
-C {devices/lab_pin.sym} 2820 1370 2 0 {name=lMNsink3b_s lab=sink3_2}
-C {devices/lab_pin.sym} 2820 1340 2 0 {name=lMNsink3b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1340 0 0 {name=MNsink3c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1310 2 0 {name=lMNsink3c_d lab=sink3_2}
-C {devices/lab_pin.sym} 3120 1340 0 0 {name=lMNsink3c_g lab=ng}
-C {devices/lab_pin.sym} 3160 1370 2 0 {name=lMNsink3c_s lab=vss}
-C {devices/lab_pin.sym} 3160 1340 2 0 {name=lMNsink3c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1340 0 0 {name=MNsink4a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 1310 2 0 {name=lMNsink4a_d lab=sink}
-C {devices/lab_pin.sym} 3460 1340 0 0 {name=lMNsink4a_g lab=ng}
-C {devices/lab_pin.sym} 3500 1370 2 0 {name=lMNsink4a_s lab=sink4_1}
-C {devices/lab_pin.sym} 3500 1340 2 0 {name=lMNsink4a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1340 0 0 {name=MNsink4b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 1310 2 0 {name=lMNsink4b_d lab=sink4_1}
-C {devices/lab_pin.sym} 3800 1340 0 0 {name=lMNsink4b_g lab=ng}
-C {devices/lab_pin.sym} 3840 1370 2 0 {name=lMNsink4b_s lab=sink4_2}
-C {devices/lab_pin.sym} 3840 1340 2 0 {name=lMNsink4b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=MNsink4c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1470 2 0 {name=lMNsink4c_d lab=sink4_2}
-C {devices/lab_pin.sym} 2780 1500 0 0 {name=lMNsink4c_g lab=ng}
-C {devices/lab_pin.sym} 2820 1530 2 0 {name=lMNsink4c_s lab=vss}
-C {devices/lab_pin.sym} 2820 1500 2 0 {name=lMNsink4c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1500 0 0 {name=MNsink5a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1470 2 0 {name=lMNsink5a_d lab=sink}
-C {devices/lab_pin.sym} 3120 1500 0 0 {name=lMNsink5a_g lab=ng}
-C {devices/lab_pin.sym} 3160 1530 2 0 {name=lMNsink5a_s lab=sink5_1}
-C {devices/lab_pin.sym} 3160 1500 2 0 {name=lMNsink5a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1500 0 0 {name=MNsink5b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 1470 2 0 {name=lMNsink5b_d lab=sink5_1}
-C {devices/lab_pin.sym} 3460 1500 0 0 {name=lMNsink5b_g lab=ng}
-C {devices/lab_pin.sym} 3500 1530 2 0 {name=lMNsink5b_s lab=sink5_2}
-C {devices/lab_pin.sym} 3500 1500 2 0 {name=lMNsink5b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1500 0 0 {name=MNsink5c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 1470 2 0 {name=lMNsink5c_d lab=sink5_2}
-C {devices/lab_pin.sym} 3800 1500 0 0 {name=lMNsink5c_g lab=ng}
-C {devices/lab_pin.sym} 3840 1530 2 0 {name=lMNsink5c_s lab=vss}
-C {devices/lab_pin.sym} 3840 1500 2 0 {name=lMNsink5c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1660 0 0 {name=MNsink6a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1630 2 0 {name=lMNsink6a_d lab=sink}
-C {devices/lab_pin.sym} 2780 1660 0 0 {name=lMNsink6a_g lab=ng}
-C {devices/lab_pin.sym} 2820 1690 2 0 {name=lMNsink6a_s lab=sink6_1}
-C {devices/lab_pin.sym} 2820 1660 2 0 {name=lMNsink6a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1660 0 0 {name=MNsink6b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1630 2 0 {name=lMNsink6b_d lab=sink6_1}
-C {devices/lab_pin.sym} 3120 1660 0 0 {name=lMNsink6b_g lab=ng}
-C {devices/lab_pin.sym} 3160 1690 2 0 {name=lMNsink6b_s lab=sink6_2}
-C {devices/lab_pin.sym} 3160 1660 2 0 {name=lMNsink6b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1660 0 0 {name=MNsink6c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 1630 2 0 {name=lMNsink6c_d lab=sink6_2}
-C {devices/lab_pin.sym} 3460 1660 0 0 {name=lMNsink6c_g lab=ng}
-C {devices/lab_pin.sym} 3500 1690 2 0 {name=lMNsink6c_s lab=vss}
-C {devices/lab_pin.sym} 3500 1660 2 0 {name=lMNsink6c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1660 0 0 {name=MNsink7a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 1630 2 0 {name=lMNsink7a_d lab=sink}
-C {devices/lab_pin.sym} 3800 1660 0 0 {name=lMNsink7a_g lab=ng}
-C {devices/lab_pin.sym} 3840 1690 2 0 {name=lMNsink7a_s lab=sink7_1}
-C {devices/lab_pin.sym} 3840 1660 2 0 {name=lMNsink7a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1820 0 0 {name=MNsink7b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1790 2 0 {name=lMNsink7b_d lab=sink7_1}
-C {devices/lab_pin.sym} 2780 1820 0 0 {name=lMNsink7b_g lab=ng}
-C {devices/lab_pin.sym} 2820 1850 2 0 {name=lMNsink7b_s lab=sink7_2}
-C {devices/lab_pin.sym} 2820 1820 2 0 {name=lMNsink7b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1820 0 0 {name=MNsink7c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1790 2 0 {name=lMNsink7c_d lab=sink7_2}
-C {devices/lab_pin.sym} 3120 1820 0 0 {name=lMNsink7c_g lab=ng}
-C {devices/lab_pin.sym} 3160 1850 2 0 {name=lMNsink7c_s lab=vss}
-C {devices/lab_pin.sym} 3160 1820 2 0 {name=lMNsink7c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1820 0 0 {name=MNsink8a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 1790 2 0 {name=lMNsink8a_d lab=sink}
-C {devices/lab_pin.sym} 3460 1820 0 0 {name=lMNsink8a_g lab=ng}
-C {devices/lab_pin.sym} 3500 1850 2 0 {name=lMNsink8a_s lab=sink8_1}
-C {devices/lab_pin.sym} 3500 1820 2 0 {name=lMNsink8a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1820 0 0 {name=MNsink8b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 1790 2 0 {name=lMNsink8b_d lab=sink8_1}
-C {devices/lab_pin.sym} 3800 1820 0 0 {name=lMNsink8b_g lab=ng}
-C {devices/lab_pin.sym} 3840 1850 2 0 {name=lMNsink8b_s lab=sink8_2}
-C {devices/lab_pin.sym} 3840 1820 2 0 {name=lMNsink8b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1980 0 0 {name=MNsink8c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1950 2 0 {name=lMNsink8c_d lab=sink8_2}
-C {devices/lab_pin.sym} 2780 1980 0 0 {name=lMNsink8c_g lab=ng}
-C {devices/lab_pin.sym} 2820 2010 2 0 {name=lMNsink8c_s lab=vss}
-C {devices/lab_pin.sym} 2820 1980 2 0 {name=lMNsink8c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1980 0 0 {name=MNsink9a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1950 2 0 {name=lMNsink9a_d lab=sink}
-C {devices/lab_pin.sym} 3120 1980 0 0 {name=lMNsink9a_g lab=ng}
-C {devices/lab_pin.sym} 3160 2010 2 0 {name=lMNsink9a_s lab=sink9_1}
-C {devices/lab_pin.sym} 3160 1980 2 0 {name=lMNsink9a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1980 0 0 {name=MNsink9b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 1950 2 0 {name=lMNsink9b_d lab=sink9_1}
-C {devices/lab_pin.sym} 3460 1980 0 0 {name=lMNsink9b_g lab=ng}
-C {devices/lab_pin.sym} 3500 2010 2 0 {name=lMNsink9b_s lab=sink9_2}
-C {devices/lab_pin.sym} 3500 1980 2 0 {name=lMNsink9b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1980 0 0 {name=MNsink9c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 1950 2 0 {name=lMNsink9c_d lab=sink9_2}
-C {devices/lab_pin.sym} 3800 1980 0 0 {name=lMNsink9c_g lab=ng}
-C {devices/lab_pin.sym} 3840 2010 2 0 {name=lMNsink9c_s lab=vss}
-C {devices/lab_pin.sym} 3840 1980 2 0 {name=lMNsink9c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2140 0 0 {name=MNsink10a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2110 2 0 {name=lMNsink10a_d lab=sink}
-C {devices/lab_pin.sym} 2780 2140 0 0 {name=lMNsink10a_g lab=ng}
-C {devices/lab_pin.sym} 2820 2170 2 0 {name=lMNsink10a_s lab=sink10_1}
-C {devices/lab_pin.sym} 2820 2140 2 0 {name=lMNsink10a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 2140 0 0 {name=MNsink10b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 2110 2 0 {name=lMNsink10b_d lab=sink10_1}
-C {devices/lab_pin.sym} 3120 2140 0 0 {name=lMNsink10b_g lab=ng}
-C {devices/lab_pin.sym} 3160 2170 2 0 {name=lMNsink10b_s lab=sink10_2}
-C {devices/lab_pin.sym} 3160 2140 2 0 {name=lMNsink10b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 2140 0 0 {name=MNsink10c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 2110 2 0 {name=lMNsink10c_d lab=sink10_2}
-C {devices/lab_pin.sym} 3460 2140 0 0 {name=lMNsink10c_g lab=ng}
-C {devices/lab_pin.sym} 3500 2170 2 0 {name=lMNsink10c_s lab=vss}
-C {devices/lab_pin.sym} 3500 2140 2 0 {name=lMNsink10c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 2140 0 0 {name=MNsink11a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 2110 2 0 {name=lMNsink11a_d lab=sink}
-C {devices/lab_pin.sym} 3800 2140 0 0 {name=lMNsink11a_g lab=ng}
-C {devices/lab_pin.sym} 3840 2170 2 0 {name=lMNsink11a_s lab=sink11_1}
-C {devices/lab_pin.sym} 3840 2140 2 0 {name=lMNsink11a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2300 0 0 {name=MNsink11b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2270 2 0 {name=lMNsink11b_d lab=sink11_1}
-C {devices/lab_pin.sym} 2780 2300 0 0 {name=lMNsink11b_g lab=ng}
-C {devices/lab_pin.sym} 2820 2330 2 0 {name=lMNsink11b_s lab=sink11_2}
-C {devices/lab_pin.sym} 2820 2300 2 0 {name=lMNsink11b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 2300 0 0 {name=MNsink11c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 2270 2 0 {name=lMNsink11c_d lab=sink11_2}
-C {devices/lab_pin.sym} 3120 2300 0 0 {name=lMNsink11c_g lab=ng}
-C {devices/lab_pin.sym} 3160 2330 2 0 {name=lMNsink11c_s lab=vss}
-C {devices/lab_pin.sym} 3160 2300 2 0 {name=lMNsink11c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 2300 0 0 {name=MNsink12a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 2270 2 0 {name=lMNsink12a_d lab=sink}
-C {devices/lab_pin.sym} 3460 2300 0 0 {name=lMNsink12a_g lab=ng}
-C {devices/lab_pin.sym} 3500 2330 2 0 {name=lMNsink12a_s lab=sink12_1}
-C {devices/lab_pin.sym} 3500 2300 2 0 {name=lMNsink12a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 2300 0 0 {name=MNsink12b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 2270 2 0 {name=lMNsink12b_d lab=sink12_1}
-C {devices/lab_pin.sym} 3800 2300 0 0 {name=lMNsink12b_g lab=ng}
-C {devices/lab_pin.sym} 3840 2330 2 0 {name=lMNsink12b_s lab=sink12_2}
-C {devices/lab_pin.sym} 3840 2300 2 0 {name=lMNsink12b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2460 0 0 {name=MNsink12c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2430 2 0 {name=lMNsink12c_d lab=sink12_2}
-C {devices/lab_pin.sym} 2780 2460 0 0 {name=lMNsink12c_g lab=ng}
-C {devices/lab_pin.sym} 2820 2490 2 0 {name=lMNsink12c_s lab=vss}
-C {devices/lab_pin.sym} 2820 2460 2 0 {name=lMNsink12c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 2460 0 0 {name=MNsink13a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 2430 2 0 {name=lMNsink13a_d lab=sink}
-C {devices/lab_pin.sym} 3120 2460 0 0 {name=lMNsink13a_g lab=ng}
-C {devices/lab_pin.sym} 3160 2490 2 0 {name=lMNsink13a_s lab=sink13_1}
-C {devices/lab_pin.sym} 3160 2460 2 0 {name=lMNsink13a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 2460 0 0 {name=MNsink13b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 2430 2 0 {name=lMNsink13b_d lab=sink13_1}
-C {devices/lab_pin.sym} 3460 2460 0 0 {name=lMNsink13b_g lab=ng}
-C {devices/lab_pin.sym} 3500 2490 2 0 {name=lMNsink13b_s lab=sink13_2}
-C {devices/lab_pin.sym} 3500 2460 2 0 {name=lMNsink13b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 2460 0 0 {name=MNsink13c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 2430 2 0 {name=lMNsink13c_d lab=sink13_2}
-C {devices/lab_pin.sym} 3800 2460 0 0 {name=lMNsink13c_g lab=ng}
-C {devices/lab_pin.sym} 3840 2490 2 0 {name=lMNsink13c_s lab=vss}
-C {devices/lab_pin.sym} 3840 2460 2 0 {name=lMNsink13c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2620 0 0 {name=MNsink14a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2590 2 0 {name=lMNsink14a_d lab=sink}
-C {devices/lab_pin.sym} 2780 2620 0 0 {name=lMNsink14a_g lab=ng}
-C {devices/lab_pin.sym} 2820 2650 2 0 {name=lMNsink14a_s lab=sink14_1}
-C {devices/lab_pin.sym} 2820 2620 2 0 {name=lMNsink14a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 2620 0 0 {name=MNsink14b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 2590 2 0 {name=lMNsink14b_d lab=sink14_1}
-C {devices/lab_pin.sym} 3120 2620 0 0 {name=lMNsink14b_g lab=ng}
-C {devices/lab_pin.sym} 3160 2650 2 0 {name=lMNsink14b_s lab=sink14_2}
-C {devices/lab_pin.sym} 3160 2620 2 0 {name=lMNsink14b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 2620 0 0 {name=MNsink14c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 2590 2 0 {name=lMNsink14c_d lab=sink14_2}
-C {devices/lab_pin.sym} 3460 2620 0 0 {name=lMNsink14c_g lab=ng}
-C {devices/lab_pin.sym} 3500 2650 2 0 {name=lMNsink14c_s lab=vss}
-C {devices/lab_pin.sym} 3500 2620 2 0 {name=lMNsink14c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 2620 0 0 {name=MNsink15a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 2590 2 0 {name=lMNsink15a_d lab=sink}
-C {devices/lab_pin.sym} 3800 2620 0 0 {name=lMNsink15a_g lab=ng}
-C {devices/lab_pin.sym} 3840 2650 2 0 {name=lMNsink15a_s lab=sink15_1}
-C {devices/lab_pin.sym} 3840 2620 2 0 {name=lMNsink15a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2780 0 0 {name=MNsink15b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2750 2 0 {name=lMNsink15b_d lab=sink15_1}
-C {devices/lab_pin.sym} 2780 2780 0 0 {name=lMNsink15b_g lab=ng}
-C {devices/lab_pin.sym} 2820 2810 2 0 {name=lMNsink15b_s lab=sink15_2}
-C {devices/lab_pin.sym} 2820 2780 2 0 {name=lMNsink15b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 2780 0 0 {name=MNsink15c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 2750 2 0 {name=lMNsink15c_d lab=sink15_2}
-C {devices/lab_pin.sym} 3120 2780 0 0 {name=lMNsink15c_g lab=ng}
-C {devices/lab_pin.sym} 3160 2810 2 0 {name=lMNsink15c_s lab=vss}
-C {devices/lab_pin.sym} 3160 2780 2 0 {name=lMNsink15c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 2780 0 0 {name=MNsink16a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 2750 2 0 {name=lMNsink16a_d lab=sink}
-C {devices/lab_pin.sym} 3460 2780 0 0 {name=lMNsink16a_g lab=ng}
-C {devices/lab_pin.sym} 3500 2810 2 0 {name=lMNsink16a_s lab=sink16_1}
-C {devices/lab_pin.sym} 3500 2780 2 0 {name=lMNsink16a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 2780 0 0 {name=MNsink16b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 2750 2 0 {name=lMNsink16b_d lab=sink16_1}
-C {devices/lab_pin.sym} 3800 2780 0 0 {name=lMNsink16b_g lab=ng}
-C {devices/lab_pin.sym} 3840 2810 2 0 {name=lMNsink16b_s lab=sink16_2}
-C {devices/lab_pin.sym} 3840 2780 2 0 {name=lMNsink16b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2940 0 0 {name=MNsink16c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2910 2 0 {name=lMNsink16c_d lab=sink16_2}
-C {devices/lab_pin.sym} 2780 2940 0 0 {name=lMNsink16c_g lab=ng}
-C {devices/lab_pin.sym} 2820 2970 2 0 {name=lMNsink16c_s lab=vss}
-C {devices/lab_pin.sym} 2820 2940 2 0 {name=lMNsink16c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 2940 0 0 {name=MNsink17a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 2910 2 0 {name=lMNsink17a_d lab=sink}
-C {devices/lab_pin.sym} 3120 2940 0 0 {name=lMNsink17a_g lab=ng}
-C {devices/lab_pin.sym} 3160 2970 2 0 {name=lMNsink17a_s lab=sink17_1}
-C {devices/lab_pin.sym} 3160 2940 2 0 {name=lMNsink17a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 2940 0 0 {name=MNsink17b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 2910 2 0 {name=lMNsink17b_d lab=sink17_1}
-C {devices/lab_pin.sym} 3460 2940 0 0 {name=lMNsink17b_g lab=ng}
-C {devices/lab_pin.sym} 3500 2970 2 0 {name=lMNsink17b_s lab=sink17_2}
-C {devices/lab_pin.sym} 3500 2940 2 0 {name=lMNsink17b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 2940 0 0 {name=MNsink17c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 2910 2 0 {name=lMNsink17c_d lab=sink17_2}
-C {devices/lab_pin.sym} 3800 2940 0 0 {name=lMNsink17c_g lab=ng}
-C {devices/lab_pin.sym} 3840 2970 2 0 {name=lMNsink17c_s lab=vss}
-C {devices/lab_pin.sym} 3840 2940 2 0 {name=lMNsink17c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3100 0 0 {name=MNsink18a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3070 2 0 {name=lMNsink18a_d lab=sink}
-C {devices/lab_pin.sym} 2780 3100 0 0 {name=lMNsink18a_g lab=ng}
-C {devices/lab_pin.sym} 2820 3130 2 0 {name=lMNsink18a_s lab=sink18_1}
-C {devices/lab_pin.sym} 2820 3100 2 0 {name=lMNsink18a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 3100 0 0 {name=MNsink18b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 3070 2 0 {name=lMNsink18b_d lab=sink18_1}
-C {devices/lab_pin.sym} 3120 3100 0 0 {name=lMNsink18b_g lab=ng}
-C {devices/lab_pin.sym} 3160 3130 2 0 {name=lMNsink18b_s lab=sink18_2}
-C {devices/lab_pin.sym} 3160 3100 2 0 {name=lMNsink18b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 3100 0 0 {name=MNsink18c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 3070 2 0 {name=lMNsink18c_d lab=sink18_2}
-C {devices/lab_pin.sym} 3460 3100 0 0 {name=lMNsink18c_g lab=ng}
-C {devices/lab_pin.sym} 3500 3130 2 0 {name=lMNsink18c_s lab=vss}
-C {devices/lab_pin.sym} 3500 3100 2 0 {name=lMNsink18c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 3100 0 0 {name=MNsink19a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 3070 2 0 {name=lMNsink19a_d lab=sink}
-C {devices/lab_pin.sym} 3800 3100 0 0 {name=lMNsink19a_g lab=ng}
-C {devices/lab_pin.sym} 3840 3130 2 0 {name=lMNsink19a_s lab=sink19_1}
-C {devices/lab_pin.sym} 3840 3100 2 0 {name=lMNsink19a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3260 0 0 {name=MNsink19b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3230 2 0 {name=lMNsink19b_d lab=sink19_1}
-C {devices/lab_pin.sym} 2780 3260 0 0 {name=lMNsink19b_g lab=ng}
-C {devices/lab_pin.sym} 2820 3290 2 0 {name=lMNsink19b_s lab=sink19_2}
-C {devices/lab_pin.sym} 2820 3260 2 0 {name=lMNsink19b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 3260 0 0 {name=MNsink19c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 3230 2 0 {name=lMNsink19c_d lab=sink19_2}
-C {devices/lab_pin.sym} 3120 3260 0 0 {name=lMNsink19c_g lab=ng}
-C {devices/lab_pin.sym} 3160 3290 2 0 {name=lMNsink19c_s lab=vss}
-C {devices/lab_pin.sym} 3160 3260 2 0 {name=lMNsink19c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 3260 0 0 {name=MNsink20a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 3230 2 0 {name=lMNsink20a_d lab=sink}
-C {devices/lab_pin.sym} 3460 3260 0 0 {name=lMNsink20a_g lab=ng}
-C {devices/lab_pin.sym} 3500 3290 2 0 {name=lMNsink20a_s lab=sink20_1}
-C {devices/lab_pin.sym} 3500 3260 2 0 {name=lMNsink20a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 3260 0 0 {name=MNsink20b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 3230 2 0 {name=lMNsink20b_d lab=sink20_1}
-C {devices/lab_pin.sym} 3800 3260 0 0 {name=lMNsink20b_g lab=ng}
-C {devices/lab_pin.sym} 3840 3290 2 0 {name=lMNsink20b_s lab=sink20_2}
-C {devices/lab_pin.sym} 3840 3260 2 0 {name=lMNsink20b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3420 0 0 {name=MNsink20c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3390 2 0 {name=lMNsink20c_d lab=sink20_2}
-C {devices/lab_pin.sym} 2780 3420 0 0 {name=lMNsink20c_g lab=ng}
-C {devices/lab_pin.sym} 2820 3450 2 0 {name=lMNsink20c_s lab=vss}
-C {devices/lab_pin.sym} 2820 3420 2 0 {name=lMNsink20c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 3420 0 0 {name=MNsink21a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 3390 2 0 {name=lMNsink21a_d lab=sink}
-C {devices/lab_pin.sym} 3120 3420 0 0 {name=lMNsink21a_g lab=ng}
-C {devices/lab_pin.sym} 3160 3450 2 0 {name=lMNsink21a_s lab=sink21_1}
-C {devices/lab_pin.sym} 3160 3420 2 0 {name=lMNsink21a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 3420 0 0 {name=MNsink21b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 3390 2 0 {name=lMNsink21b_d lab=sink21_1}
-C {devices/lab_pin.sym} 3460 3420 0 0 {name=lMNsink21b_g lab=ng}
-C {devices/lab_pin.sym} 3500 3450 2 0 {name=lMNsink21b_s lab=sink21_2}
-C {devices/lab_pin.sym} 3500 3420 2 0 {name=lMNsink21b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 3420 0 0 {name=MNsink21c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 3390 2 0 {name=lMNsink21c_d lab=sink21_2}
-C {devices/lab_pin.sym} 3800 3420 0 0 {name=lMNsink21c_g lab=ng}
-C {devices/lab_pin.sym} 3840 3450 2 0 {name=lMNsink21c_s lab=vss}
-C {devices/lab_pin.sym} 3840 3420 2 0 {name=lMNsink21c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3580 0 0 {name=MNsink22a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3550 2 0 {name=lMNsink22a_d lab=sink}
-C {devices/lab_pin.sym} 2780 3580 0 0 {name=lMNsink22a_g lab=ng}
-C {devices/lab_pin.sym} 2820 3610 2 0 {name=lMNsink22a_s lab=sink22_1}
-C {devices/lab_pin.sym} 2820 3580 2 0 {name=lMNsink22a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 3580 0 0 {name=MNsink22b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 3550 2 0 {name=lMNsink22b_d lab=sink22_1}
-C {devices/lab_pin.sym} 3120 3580 0 0 {name=lMNsink22b_g lab=ng}
-C {devices/lab_pin.sym} 3160 3610 2 0 {name=lMNsink22b_s lab=sink22_2}
-C {devices/lab_pin.sym} 3160 3580 2 0 {name=lMNsink22b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 3580 0 0 {name=MNsink22c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 3550 2 0 {name=lMNsink22c_d lab=sink22_2}
-C {devices/lab_pin.sym} 3460 3580 0 0 {name=lMNsink22c_g lab=ng}
-C {devices/lab_pin.sym} 3500 3610 2 0 {name=lMNsink22c_s lab=vss}
-C {devices/lab_pin.sym} 3500 3580 2 0 {name=lMNsink22c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 3580 0 0 {name=MNsink23a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 3550 2 0 {name=lMNsink23a_d lab=sink}
-C {devices/lab_pin.sym} 3800 3580 0 0 {name=lMNsink23a_g lab=ng}
-C {devices/lab_pin.sym} 3840 3610 2 0 {name=lMNsink23a_s lab=sink23_1}
-C {devices/lab_pin.sym} 3840 3580 2 0 {name=lMNsink23a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3740 0 0 {name=MNsink23b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3710 2 0 {name=lMNsink23b_d lab=sink23_1}
-C {devices/lab_pin.sym} 2780 3740 0 0 {name=lMNsink23b_g lab=ng}
-C {devices/lab_pin.sym} 2820 3770 2 0 {name=lMNsink23b_s lab=sink23_2}
-C {devices/lab_pin.sym} 2820 3740 2 0 {name=lMNsink23b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 3740 0 0 {name=MNsink23c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 3710 2 0 {name=lMNsink23c_d lab=sink23_2}
-C {devices/lab_pin.sym} 3120 3740 0 0 {name=lMNsink23c_g lab=ng}
-C {devices/lab_pin.sym} 3160 3770 2 0 {name=lMNsink23c_s lab=vss}
-C {devices/lab_pin.sym} 3160 3740 2 0 {name=lMNsink23c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 3740 0 0 {name=MNsink24a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 3710 2 0 {name=lMNsink24a_d lab=sink}
-C {devices/lab_pin.sym} 3460 3740 0 0 {name=lMNsink24a_g lab=ng}
-C {devices/lab_pin.sym} 3500 3770 2 0 {name=lMNsink24a_s lab=sink24_1}
-C {devices/lab_pin.sym} 3500 3740 2 0 {name=lMNsink24a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 3740 0 0 {name=MNsink24b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 3710 2 0 {name=lMNsink24b_d lab=sink24_1}
-C {devices/lab_pin.sym} 3800 3740 0 0 {name=lMNsink24b_g lab=ng}
-C {devices/lab_pin.sym} 3840 3770 2 0 {name=lMNsink24b_s lab=sink24_2}
-C {devices/lab_pin.sym} 3840 3740 2 0 {name=lMNsink24b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3900 0 0 {name=MNsink24c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3870 2 0 {name=lMNsink24c_d lab=sink24_2}
-C {devices/lab_pin.sym} 2780 3900 0 0 {name=lMNsink24c_g lab=ng}
-C {devices/lab_pin.sym} 2820 3930 2 0 {name=lMNsink24c_s lab=vss}
-C {devices/lab_pin.sym} 2820 3900 2 0 {name=lMNsink24c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 3900 0 0 {name=MNsink25a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 3870 2 0 {name=lMNsink25a_d lab=sink}
-C {devices/lab_pin.sym} 3120 3900 0 0 {name=lMNsink25a_g lab=ng}
-C {devices/lab_pin.sym} 3160 3930 2 0 {name=lMNsink25a_s lab=sink25_1}
-C {devices/lab_pin.sym} 3160 3900 2 0 {name=lMNsink25a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 3900 0 0 {name=MNsink25b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 3870 2 0 {name=lMNsink25b_d lab=sink25_1}
-C {devices/lab_pin.sym} 3460 3900 0 0 {name=lMNsink25b_g lab=ng}
-C {devices/lab_pin.sym} 3500 3930 2 0 {name=lMNsink25b_s lab=sink25_2}
-C {devices/lab_pin.sym} 3500 3900 2 0 {name=lMNsink25b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 3900 0 0 {name=MNsink25c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 3870 2 0 {name=lMNsink25c_d lab=sink25_2}
-C {devices/lab_pin.sym} 3800 3900 0 0 {name=lMNsink25c_g lab=ng}
-C {devices/lab_pin.sym} 3840 3930 2 0 {name=lMNsink25c_s lab=vss}
-C {devices/lab_pin.sym} 3840 3900 2 0 {name=lMNsink25c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 4060 0 0 {name=MNsink26a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 4030 2 0 {name=lMNsink26a_d lab=sink}
-C {devices/lab_pin.sym} 2780 4060 0 0 {name=lMNsink26a_g lab=ng}
-C {devices/lab_pin.sym} 2820 4090 2 0 {name=lMNsink26a_s lab=sink26_1}
-C {devices/lab_pin.sym} 2820 4060 2 0 {name=lMNsink26a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 4060 0 0 {name=MNsink26b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 4030 2 0 {name=lMNsink26b_d lab=sink26_1}
-C {devices/lab_pin.sym} 3120 4060 0 0 {name=lMNsink26b_g lab=ng}
-C {devices/lab_pin.sym} 3160 4090 2 0 {name=lMNsink26b_s lab=sink26_2}
-C {devices/lab_pin.sym} 3160 4060 2 0 {name=lMNsink26b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 4060 0 0 {name=MNsink26c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 4030 2 0 {name=lMNsink26c_d lab=sink26_2}
-C {devices/lab_pin.sym} 3460 4060 0 0 {name=lMNsink26c_g lab=ng}
-C {devices/lab_pin.sym} 3500 4090 2 0 {name=lMNsink26c_s lab=vss}
-C {devices/lab_pin.sym} 3500 4060 2 0 {name=lMNsink26c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 4060 0 0 {name=MNsink27a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 4030 2 0 {name=lMNsink27a_d lab=sink}
-C {devices/lab_pin.sym} 3800 4060 0 0 {name=lMNsink27a_g lab=ng}
-C {devices/lab_pin.sym} 3840 4090 2 0 {name=lMNsink27a_s lab=sink27_1}
-C {devices/lab_pin.sym} 3840 4060 2 0 {name=lMNsink27a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 4220 0 0 {name=MNsink27b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 4190 2 0 {name=lMNsink27b_d lab=sink27_1}
-C {devices/lab_pin.sym} 2780 4220 0 0 {name=lMNsink27b_g lab=ng}
-C {devices/lab_pin.sym} 2820 4250 2 0 {name=lMNsink27b_s lab=sink27_2}
-C {devices/lab_pin.sym} 2820 4220 2 0 {name=lMNsink27b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 4220 0 0 {name=MNsink27c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 4190 2 0 {name=lMNsink27c_d lab=sink27_2}
-C {devices/lab_pin.sym} 3120 4220 0 0 {name=lMNsink27c_g lab=ng}
-C {devices/lab_pin.sym} 3160 4250 2 0 {name=lMNsink27c_s lab=vss}
-C {devices/lab_pin.sym} 3160 4220 2 0 {name=lMNsink27c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 4220 0 0 {name=MNsink28a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 4190 2 0 {name=lMNsink28a_d lab=sink}
-C {devices/lab_pin.sym} 3460 4220 0 0 {name=lMNsink28a_g lab=ng}
-C {devices/lab_pin.sym} 3500 4250 2 0 {name=lMNsink28a_s lab=sink28_1}
-C {devices/lab_pin.sym} 3500 4220 2 0 {name=lMNsink28a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 4220 0 0 {name=MNsink28b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 4190 2 0 {name=lMNsink28b_d lab=sink28_1}
-C {devices/lab_pin.sym} 3800 4220 0 0 {name=lMNsink28b_g lab=ng}
-C {devices/lab_pin.sym} 3840 4250 2 0 {name=lMNsink28b_s lab=sink28_2}
-C {devices/lab_pin.sym} 3840 4220 2 0 {name=lMNsink28b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 4380 0 0 {name=MNsink28c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 4350 2 0 {name=lMNsink28c_d lab=sink28_2}
-C {devices/lab_pin.sym} 2780 4380 0 0 {name=lMNsink28c_g lab=ng}
-C {devices/lab_pin.sym} 2820 4410 2 0 {name=lMNsink28c_s lab=vss}
-C {devices/lab_pin.sym} 2820 4380 2 0 {name=lMNsink28c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 4380 0 0 {name=MNsink29a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 4350 2 0 {name=lMNsink29a_d lab=sink}
-C {devices/lab_pin.sym} 3120 4380 0 0 {name=lMNsink29a_g lab=ng}
-C {devices/lab_pin.sym} 3160 4410 2 0 {name=lMNsink29a_s lab=sink29_1}
-C {devices/lab_pin.sym} 3160 4380 2 0 {name=lMNsink29a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 4380 0 0 {name=MNsink29b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 4350 2 0 {name=lMNsink29b_d lab=sink29_1}
-C {devices/lab_pin.sym} 3460 4380 0 0 {name=lMNsink29b_g lab=ng}
-C {devices/lab_pin.sym} 3500 4410 2 0 {name=lMNsink29b_s lab=sink29_2}
-C {devices/lab_pin.sym} 3500 4380 2 0 {name=lMNsink29b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 4380 0 0 {name=MNsink29c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 4350 2 0 {name=lMNsink29c_d lab=sink29_2}
-C {devices/lab_pin.sym} 3800 4380 0 0 {name=lMNsink29c_g lab=ng}
-C {devices/lab_pin.sym} 3840 4410 2 0 {name=lMNsink29c_s lab=vss}
-C {devices/lab_pin.sym} 3840 4380 2 0 {name=lMNsink29c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 4540 0 0 {name=MNsink30a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 4510 2 0 {name=lMNsink30a_d lab=sink}
-C {devices/lab_pin.sym} 2780 4540 0 0 {name=lMNsink30a_g lab=ng}
-C {devices/lab_pin.sym} 2820 4570 2 0 {name=lMNsink30a_s lab=sink30_1}
-C {devices/lab_pin.sym} 2820 4540 2 0 {name=lMNsink30a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 4540 0 0 {name=MNsink30b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 4510 2 0 {name=lMNsink30b_d lab=sink30_1}
-C {devices/lab_pin.sym} 3120 4540 0 0 {name=lMNsink30b_g lab=ng}
-C {devices/lab_pin.sym} 3160 4570 2 0 {name=lMNsink30b_s lab=sink30_2}
-C {devices/lab_pin.sym} 3160 4540 2 0 {name=lMNsink30b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 4540 0 0 {name=MNsink30c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 4510 2 0 {name=lMNsink30c_d lab=sink30_2}
-C {devices/lab_pin.sym} 3460 4540 0 0 {name=lMNsink30c_g lab=ng}
-C {devices/lab_pin.sym} 3500 4570 2 0 {name=lMNsink30c_s lab=vss}
-C {devices/lab_pin.sym} 3500 4540 2 0 {name=lMNsink30c_b lab=vss}
-T {Pin pull-downs} 4200 620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MNtest_clk1 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 670 2 0 {name=lMNtest_clk1_d lab=test_clk}
 C {devices/lab_pin.sym} 4180 700 0 0 {name=lMNtest_clk1_g lab=vreg}
@@ -962,3 +541,45 @@ C {devices/capa.sym} 1200 2220 0 0 {name=cw_buf_cz m=1 value=2f footprint=1206 d
 C {devices/lab_pin.sym} 1200 2190 2 0 {name=lcw_buf_cz_p lab=buf_cz}
 C {devices/lab_pin.sym} 1200 2250 2 0 {name=lcw_buf_cz_m lab=vss}
 T {wire estimate} 1230 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 1340 0 0 {name=RLa W=0.35 L=139 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 1310 0 0 {name=lRLa_p lab=load_top}
+C {devices/lab_pin.sym} 2800 1370 0 0 {name=lRLa_m lab=load_mid}
+C {devices/lab_pin.sym} 2780 1340 0 0 {name=lRLa_b lab=vss}
+T {139 kohm over 138 kohm: 3 uA less the trim share from vreg} 2860 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3140 1340 0 0 {name=RLb W=0.35 L=138 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3140 1310 0 0 {name=lRLb_p lab=load_mid}
+C {devices/lab_pin.sym} 3140 1370 0 0 {name=lRLb_m lab=vss}
+C {devices/lab_pin.sym} 3120 1340 0 0 {name=lRLb_b lab=vss}
+T {the trim current lifts load_mid, 0.6 V leaves the mirror room at vraw 1.3 V} 3200 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 1340 0 0 {name=MPtrimd L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3500 1370 2 0 {name=lMPtrimd_d lab=trim_d}
+C {devices/lab_pin.sym} 3460 1340 0 0 {name=lMPtrimd_g lab=trim_d}
+C {devices/lab_pin.sym} 3500 1310 2 0 {name=lMPtrimd_s lab=vraw}
+C {devices/lab_pin.sym} 3500 1340 2 0 {name=lMPtrimd_b lab=vraw}
+T {LVT L 4 diode, two fingers} 3540 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MPtrim L=4 W=24 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1530 2 0 {name=lMPtrim_d lab=load_mid}
+C {devices/lab_pin.sym} 2780 1500 0 0 {name=lMPtrim_g lab=trim_d}
+C {devices/lab_pin.sym} 2820 1470 2 0 {name=lMPtrim_s lab=vraw}
+C {devices/lab_pin.sym} 2820 1500 2 0 {name=lMPtrim_b lab=vraw}
+T {24 fingers: 2.4 uA of bias current cancels the resistor's corners} 2860 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 1500 0 0 {name=MPtrimx L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1530 2 0 {name=lMPtrimx_d lab=trim_d}
+C {devices/lab_pin.sym} 3120 1500 0 0 {name=lMPtrimx_g lab=load_en_h}
+C {devices/lab_pin.sym} 3160 1470 2 0 {name=lMPtrimx_s lab=vraw}
+C {devices/lab_pin.sym} 3160 1500 2 0 {name=lMPtrimx_b lab=vraw}
+T {holds the trim off with the load} 3200 1490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2800 1660 0 0 {name=cw_trim_d m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2800 1630 2 0 {name=lcw_trim_d_p lab=trim_d}
+C {devices/lab_pin.sym} 2800 1690 2 0 {name=lcw_trim_d_m lab=vss}
+T {wire estimate} 2830 1650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3100 1660 0 0 {name=cw_load_mid m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3100 1630 2 0 {name=lcw_load_mid_p lab=load_mid}
+C {devices/lab_pin.sym} 3100 1690 2 0 {name=lcw_load_mid_m lab=vss}
+T {wire estimate} 3130 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 1500 0 0 {name=MPouts L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 1530 2 0 {name=lMPouts_d lab=load_top}
+C {devices/lab_pin.sym} 3460 1500 0 0 {name=lMPouts_g lab=load_en_hb}
+C {devices/lab_pin.sym} 3500 1470 2 0 {name=lMPouts_s lab=sink}
+C {devices/lab_pin.sym} 3500 1500 2 0 {name=lMPouts_b lab=vreg}
+T {stacked under MPout: a resistor to vss leaves the pair 1.2 V to leak across at ff_hot} 3540 1490 0 0 0.2 0.2 {}

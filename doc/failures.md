@@ -87,3 +87,11 @@ Each note gives what failed, its cause and its fix.
 ## Raw-rail surge
 
 53. The linestep bench (vraw from 1.1 to 1.95 V at 2 V/us behind 160 kohm) put vreg at 1.287 V (tt), 1.280 V (ss_cold) and 1.274 V (ff_hot). At 1.1 V the pass device is in dropout with its gate near 0.2 V, and the Miller capacitor then carries the gate up with vreg, so vreg follows vraw until the overshoot detector has charged its mirror nodes with tens of nanoamperes, about 0.3 us after vreg passes 1.2 V. Tried: 2.8 units instead of 3.15 on the detector (1.244 to 1.259 V, but the detector conducts at rest, phase margin fell to 6 degrees at no load and vreg_mismatch to 1.132 V); 50 to 200 fF from vraw into the detector node (up to 1.36 V, the extra capacitance slows the node and the early lift pushes vreg up through the Miller capacitor); a capacitor-fed PMOS mirror into that node (1 to 2 mV, its diode has a threshold of dead zone); a lift of 6 or 10 fingers instead of 20 (10 to 15 mV); an NMOS floor on the deficit pull-down (ss_cold only). Fix: 3.2 pF from vraw into the sink's mirror node and a sink of 30 fingers instead of 10, so a rising raw rail opens the sink at once. vreg now peaks at 1.234, 1.221 and 1.252 V. The sink's leakage adds 20 nA to the quiescent current at tt (1.468 uA).
+
+## Test load
+
+54. The test load mirrored ib_load thirty times, and ib_load follows the bias core's n UT ln 8 over res_high_po, so the load read 2.09 uA at ss_cold and 3.97 uA at ff_hot. Attempts, judged on the testload bench (bias and testif at forced rails, vreg held at 1.19 V), all corners at vraw 1.3 and 1.95 V:
+    1. A res_high_po of 397 kohm from the switched vreg to vss. vreg is held to 0.5%, but the resistor is 7.0% high at ss_cold and 7.7% low at ff_hot (process 10 to 12%, partly offset by its positive temperature coefficient), so the load read 2.76 to 3.22 uA.
+    2. 303 kohm from the switched vreg, less nine copies of ib_load fed back into the same node by an LVT mirror. ib_load runs as T over R, so taking about a quarter of the resistor's current off cancels the corners, but at vraw 1.3 V the mirror had 0.11 V across it and the load read 3.53 to 3.61 uA there against 2.85 to 3.03 uA at 1.95 V.
+    3. The resistor split into 139 and 138 kohm with twelve copies of 200 nA fed into the middle node, near 0.6 V, by an L 4 LVT mirror, and a second switch stacked under MPout, since the resistor to vss left MPout 1.2 V to leak across (10.9 nA at ff_hot and 1.3 V). The testmode bench reads 2.900 to 3.100 uA over the corners and both raw-rail levels, and the load off at most 0.65 nA.
+    The mismatch row is not met: 30 samples at tt give a sigma of 0.16 to 0.17 uA and 2.46 to 3.60 uA at 3 sigma, because the subtracted current carries the bias core's mismatch (about 10% from its PMOS mirrors) and the trim mirror's.
