@@ -95,3 +95,10 @@ Each note gives what failed, its cause and its fix.
     2. 303 kohm from the switched vreg, less nine copies of ib_load fed back into the same node by an LVT mirror. ib_load runs as T over R, so taking about a quarter of the resistor's current off cancels the corners, but at vraw 1.3 V the mirror had 0.11 V across it and the load read 3.53 to 3.61 uA there against 2.85 to 3.03 uA at 1.95 V.
     3. The resistor split into 139 and 138 kohm with twelve copies of 200 nA fed into the middle node, near 0.6 V, by an L 4 LVT mirror, and a second switch stacked under MPout, since the resistor to vss left MPout 1.2 V to leak across (10.9 nA at ff_hot and 1.3 V). The testmode bench reads 2.900 to 3.100 uA over the corners and both raw-rail levels, and the load off at most 0.65 nA.
     The mismatch row is not met: 30 samples at tt give a sigma of 0.16 to 0.17 uA and 2.46 to 3.60 uA at 3 sigma, because the subtracted current carries the bias core's mismatch (about 10% from its PMOS mirrors) and the trim mirror's.
+
+## Load step, second and third attempts
+
+55. vreg_step_on after the surge fix of note 53 reads 1.1318 (tt), 1.1365 (ss_cold) and 1.1275 V (ff_hot), all at vraw 1.3 V, up from 1.117 V because the wider sink's leakage raises the pass device's standing current. Two more circuit ideas were tried on the loadstep bench at every corner and vraw 1.3 V, where the dip is deepest. The dip is set by the pass gate's swing for no load to 3 uA, about 60 mV, which the Miller capacitor takes from vreg one for one.
+    2. A capacitor from vreg into the deficit detector's diode node, so that a falling vreg opens the Miller node's pull-down at once (50 and 200 fF). No change (0.1 mV): the detector's PMOS runs at a few nanoamperes at rest, so a 30 mV push only doubles a negligible current.
+    3. 9.8 pF more MIM on vreg, with the Miller capacitor cut from 9.8 to 4.9 and 3.1 pF. Best 1.1368 (tt), 1.1411 (ss_cold) and 1.1323 V (ff_hot), but the light-load peak rose to 1.253 V and por_n dipped 10 mV below vreg, and the ff_hot figure still misses. Not kept.
+    The row stays open at 1.1275 V (ff_hot, 1.3 V). Raising the pass device's standing current is what works, and the quiescent row (1.468 of 1.5 uA at tt) leaves no room for it; a class-AB OTA output that swings the gate without a standing current is the next step.
