@@ -38,6 +38,9 @@ shold   src   vraw hold 0 swhold
 vhold   hold  0    pwl(0 1 {tstep} 1 {tstep + 1n} 0)
 .model  swhold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 irest   0     vraw {irest}
+
+* The die's 20 pF storage is left out, since the pumps' surplus that charges
+* it at onset is what the ramp stands for.
 cw_vraw vraw  0    1p
 
 vrefs   refs  0    {vref}
