@@ -84,3 +84,27 @@ Each note gives what failed, its cause and its fix.
 51. The first drawn multiplier left 0.2 um between the metal3 pads of each via2 and the via3 above it, so LVS found every capacitor top plate on a net of its own. One metal3 pad now covers both vias of a stack.
 52. The metal3 bridge meant to join the two pump capacitors' bottom plates was drawn around the stage boundary and ended 1.07 um short of the first plate, and LVS found the second pump capacitor off rf. The bridge now spans the gap between the plates.
 53. Into a 4.2 uA current sink at -10 dBm, the multiplier alone ran its rail to 5.26 V at tt and 7.0 V at ss_cold, far past the native devices' rating, and at ss_cold the rail was still rising after 40 us (the extrapolation refused a figure). The block bench loads it with the budget's 4.2 uA at 1.2 V as a resistor, which settles in 16 us at 2.12 V (ff_hot) to 4.00 V (ss_cold).
+
+## Probe on vreg
+
+54. Channel 2 was a transmission gate from vreg to the pad, so selecting vreg after vss shared the pad's 10 pF with vreg and took vreg to 0.93 to 0.96 V at vraw 1.3 V, below the re-assertion level. A weaker gate cannot both spare vreg and read it into 1 Mohm. Channel 2 is now a two-stage buffer on vraw with vreg on its input gate, biased from the channel's enable through 1 Mohm, so the pad's charge comes from vraw. The testmode bench reads vreg from a pad left at vraw and from a discharged pad: vreg stays within 1.164 to 1.199 V and the pad within 2.8 mV of vreg at every corner and both raw-rail levels.
+55. The buffer's first output device, a standard-VT pfet_01v8, could not lift the pad above 0.87 V at vraw 1.3 V (ss_cold), because the OTA output cannot fall below the pair's source. An LVT device of L 0.5 um fixed that but leaked 278 nA into the pad at ff_hot with its gate at vraw. LVT W/L 8/1 in four fingers gives the headroom and leaks 0.03 nA.
+
+## Raw-rail surge
+
+56. The linestep bench (vraw from 1.1 to 1.95 V at 2 V/us behind 160 kohm) put vreg at 1.287 V (tt), 1.280 V (ss_cold) and 1.274 V (ff_hot). At 1.1 V the pass device is in dropout with its gate near 0.2 V, and the Miller capacitor then carries the gate up with vreg, so vreg follows vraw until the overshoot detector has charged its mirror nodes with tens of nanoamperes, about 0.3 us after vreg passes 1.2 V. Tried: 2.8 units instead of 3.15 on the detector (1.244 to 1.259 V, but the detector conducts at rest, phase margin fell to 6 degrees at no load and vreg_mismatch to 1.132 V); 50 to 200 fF from vraw into the detector node (up to 1.36 V, the extra capacitance slows the node and the early lift pushes vreg up through the Miller capacitor); a capacitor-fed PMOS mirror into that node (1 to 2 mV, its diode has a threshold of dead zone); a lift of 6 or 10 fingers instead of 20 (10 to 15 mV); an NMOS floor on the deficit pull-down (ss_cold only). Fix: 3.2 pF from vraw into the sink's mirror node and a sink of 30 fingers instead of 10, so a rising raw rail opens the sink at once. vreg now peaks at 1.234, 1.221 and 1.252 V. The sink's leakage adds 20 nA to the quiescent current at tt (1.468 uA).
+
+## Test load
+
+57. The test load mirrored ib_load thirty times, and ib_load follows the bias core's n UT ln 8 over res_high_po, so the load read 2.09 uA at ss_cold and 3.97 uA at ff_hot. Attempts, judged on the testload bench (bias and testif at forced rails, vreg held at 1.19 V), all corners at vraw 1.3 and 1.95 V:
+    1. A res_high_po of 397 kohm from the switched vreg to vss. vreg is held to 0.5%, but the resistor is 7.0% high at ss_cold and 7.7% low at ff_hot (process 10 to 12%, partly offset by its positive temperature coefficient), so the load read 2.76 to 3.22 uA.
+    2. 303 kohm from the switched vreg, less nine copies of ib_load fed back into the same node by an LVT mirror. ib_load runs as T over R, so taking about a quarter of the resistor's current off cancels the corners, but at vraw 1.3 V the mirror had 0.11 V across it and the load read 3.53 to 3.61 uA there against 2.85 to 3.03 uA at 1.95 V.
+    3. The resistor split into 139 and 138 kohm with twelve copies of 200 nA fed into the middle node, near 0.6 V, by an L 4 LVT mirror, and a second switch stacked under MPout, since the resistor to vss left MPout 1.2 V to leak across (10.9 nA at ff_hot and 1.3 V). The testmode bench reads 2.900 to 3.100 uA over the corners and both raw-rail levels, and the load off at most 0.65 nA.
+    The mismatch row is not met: 30 samples at tt give a sigma of 0.16 to 0.17 uA and 2.46 to 3.60 uA at 3 sigma, because the subtracted current carries the bias core's mismatch (about 10% from its PMOS mirrors) and the trim mirror's.
+
+## Load step, second and third attempts
+
+58. vreg_step_on after the surge fix of note 56 reads 1.1318 (tt), 1.1365 (ss_cold) and 1.1275 V (ff_hot), all at vraw 1.3 V, up from 1.117 V because the wider sink's leakage raises the pass device's standing current. Two more circuit ideas were tried on the loadstep bench at every corner and vraw 1.3 V, where the dip is deepest. The dip is set by the pass gate's swing for no load to 3 uA, about 60 mV, which the Miller capacitor takes from vreg one for one.
+    2. A capacitor from vreg into the deficit detector's diode node, so that a falling vreg opens the Miller node's pull-down at once (50 and 200 fF). No change (0.1 mV): the detector's PMOS runs at a few nanoamperes at rest, so a 30 mV push only doubles a negligible current.
+    3. 9.8 pF more MIM on vreg, with the Miller capacitor cut from 9.8 to 4.9 and 3.1 pF. Best 1.1368 (tt), 1.1411 (ss_cold) and 1.1323 V (ff_hot), but the light-load peak rose to 1.253 V and por_n dipped 10 mV below vreg, and the ff_hot figure still misses. Not kept.
+    The row stays open at 1.1275 V (ff_hot, 1.3 V). Raising the pass device's standing current is what works, and the quiescent row (1.468 of 1.5 uA at tt) leaves no room for it; a class-AB OTA output that swings the gate without a standing current is the next step.
