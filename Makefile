@@ -80,7 +80,7 @@ mc: all
 # ------------------------------------------------------------------------------
 
 CROSSINGS       = ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_low_rc ff_high_rc
-CROSS_BLOCKS    = limloop limstep regloop regulation linestep loadstep por startup
+CROSS_BLOCKS    = mult_out limloop limstep regloop regulation linestep loadstep por startup testload
 # The rf bench has no forced supply, so ff_hot_low would repeat ff_hot.
 CROSS_WHOLE     = sf_cold sf_hot fs_cold fs_hot ss_low_rc ff_high_rc
 
