@@ -2,7 +2,6 @@
 # test_crossings.py : table of the crossing runs
 # ==============================================================================
 
-import shutil
 from pathlib import Path
 
 import pytest

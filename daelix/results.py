@@ -1,0 +1,161 @@
+# ==============================================================================
+# results.py : results table of a sign-off run for the README
+# ==============================================================================
+
+import argparse
+import csv
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+NETLISTS = {"layout": "extracted", "schematic": "schematic", "model": "model"}
+
+
+class ResultsError(Exception):
+    """A report or configuration could not be read."""
+
+
+# ------------------------------------------------------------------------------
+# Rows and their limits
+# ------------------------------------------------------------------------------
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    config = Path(config)
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{config}: {error}") from error
+    rows = []
+    include = data.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        rows += read_rows(Path(name))
+    rows += data.get("spec", [])
+    return rows
+
+
+def margin(value, low, high):
+    """Distance to the nearer bound, as a share of the window or of a lone bound."""
+    if low is not None and high is not None:
+        return min(value - low, high - value) / (high - low)
+    bound = low if low is not None else high
+    if bound == 0:
+        return None
+    distance = value - low if low is not None else high - value
+    return distance / abs(bound)
+
+
+def worst(values, low, high):
+    return min(values, key=lambda value: margin(value, low, high) if margin(value, low, high) is not None
+               else (value - low if low is not None else high - value))
+
+
+# ------------------------------------------------------------------------------
+# Figures of the run
+# ------------------------------------------------------------------------------
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing, so the run left no figures")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ResultsError(f"{path}: unexpected columns {reader.fieldnames}")
+        found = {}
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError as error:
+                raise ResultsError(f"{path}: cannot read the value '{record['value']}'") from error
+            corner = record["where"].split()[0] if record["where"].strip() else ""
+            entry = found.setdefault(record["row"], {"unit": record["unit"], "netlists": set(), "corners": {}})
+            entry["corners"].setdefault(corner, []).append(value)
+            entry["netlists"].add(NETLISTS.get(record["netlist"], record["netlist"]))
+    return found
+
+
+def read_status(path):
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ResultsError(f"{path}: {error}") from error
+    spec = report.get("checks", {}).get("spec")
+    if spec is None:
+        raise ResultsError(f"{path} holds no spec check")
+    return {item["name"]: item["status"] for item in spec.get("items", [])}, report.get("verdict")
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def table(rows, values, status):
+    lines = ["| Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        low, high = row.get("min"), row.get("max")
+        found = values.get(name)
+        if found is None:
+            lines.append(f"| {name} | | | | {limit_text(row)} | | | {status.get(name, 'no figure')} |")
+            continue
+        cells, margins = [], []
+        for corner in CORNERS:
+            figures = found["corners"].get(corner)
+            if not figures:
+                cells.append("")
+                continue
+            value = worst(figures, low, high)
+            cells.append(number(value))
+            share = margin(value, low, high)
+            if share is not None:
+                margins.append(share)
+        unit = f" ({found['unit']})" if found["unit"] else ""
+        samples = f", 3 sigma of {row['samples']}" if row.get("samples") else ""
+        share = f"{100 * min(margins):.0f}%" if margins else "n/a"
+        kind = " (stretch)" if row.get("stretch") else ""
+        netlist = ", ".join(sorted(found["netlists"]))
+        lines.append(f"| {name}{unit}{samples} | {' | '.join(cells)} | {limit_text(row)} | {netlist} | "
+                     f"{share} | {status.get(name, 'not judged')}{kind} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Results table of a signoff run, with margins.")
+    parser.add_argument("config", help="the configuration that was run, such as signoff/frontend.toml")
+    parser.add_argument("--run", help="the run's folder (default build/signoff/NAME)")
+    args = parser.parse_args(argv)
+    folder = Path(args.run or Path("build/signoff") / Path(args.config).stem)
+    try:
+        rows = read_rows(args.config)
+        values = read_values(folder / "spec" / "values.csv")
+        status, verdict = read_status(folder / "report.json")
+    except ResultsError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    print(f"Verdict of the run: SIGNOFF {verdict}\n")
+    print(table(rows, values, status), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
