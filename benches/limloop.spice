@@ -13,7 +13,7 @@ cst    vraw  0     {cstore}
 xlim   vraw  0     limiter
 
 * ------------------------------------------------------------------------------
-* Second copy forced by the tester through 1 ohm, for leakage
+* Second copy forced by the tester through 1 ohm, for leakage and current
 * ------------------------------------------------------------------------------
 vforce vf    0     1.25
 rforce vf    vft   1
@@ -47,14 +47,17 @@ let vclamp_1m = v1m
 echo "vclamp_1u = $&vclamp_1u"
 echo "vclamp_1m = $&vclamp_1m"
 
-* leakage at the forced rail
-dc vforce 1.2 1.35 0.05
+* leakage and tester current at the forced rail
+dc vforce 1.2 1.95 0.05
 meas dc i125 find i(vforce) at = 1.25
 meas dc i130 find i(vforce) at = 1.30
+meas dc i195 find i(vforce) at = 1.95
 let ileak_125_na = -i125 * 1e9
 let ileak_130_ua = -i130 * 1e6
+let iforce_195_ma = -i195 * 1e3
 echo "ileak_125_na = $&ileak_125_na"
 echo "ileak_130_ua = $&ileak_130_ua"
+echo "iforce_195_ma = $&iforce_195_ma"
 .endc
 
 .end
