@@ -101,6 +101,6 @@ T {50/0.15 in 10 fingers} 1160 -290 0 0 0.2 0.2 {}
 T {shunt, 2.5 mA at g near 0.9 V (ss_cold)} 1160 -265 0 0 0.2 0.2 {}
 T {One LVT diode is the only stack that fits the window. The knee is the diode's drop plus the first} -100 100 0 0 0.2 0.2 {}
 T {inverter's trip on s, so it carries both thresholds (1.31 V at 1 uA at ff_hot, 1.78 V at 1 mA at ss_cold).} -100 130 0 0 0.2 0.2 {}
-T {A second diode adds about 0.35 V of spread and the knee then misses 1.85 V at ss_cold.} -100 160 0 0 0.2 0.2 {}
+T {A second equal diode moved the clamp to 2.19 V (ff_hot, 1 uA) and 3.26 V (ss_cold, 1 mA).} -100 160 0 0 0.2 0.2 {}
 T {MG makes the shunt a mirror of the second inverter, so its gain stays low and the gate pole lies above} -100 190 0 0 0.2 0.2 {}
 T {the crossover. CA holds a, so a fast vraw rise turns MP2 on before the sense path moves.} -100 220 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ The leaf cells are xschem schematics in cells/, joined by hand-written SPICE in 
 | Cell | Ports | Circuit |
 |---|---|---|
 | multiplier | rf vraw vss | two-stage Dickson of diode-connected nfet_03v3_nvt (7/0.9 um lower, 16/0.9 um upper), 1 pF cap_mim_m3_1 pumps, chosen by `make sizing` |
-| limiter | vraw vss | five-device nfet_01v8 sense chain into res_high_po, an inverting gain stage, and a 200/0.15 um pfet_01v8_hvt shunt, with no bias |
+| limiter | vraw vss | one pfet_01v8_lvt diode into a res_high_po pull-down, two bias-free inverters on vraw with a 1 pF MIM hold, and a 50/0.15 um nfet_01v8 shunt mirrored from the second inverter |
 | bias | vraw ib_ota ib_por ib_load vss | beta-multiplier current reference with start-up |
 | regulator | vraw vreg vref ib vfb vtap vss | five-transistor OTA, pfet_01v8 pass device whose gate defaults on, 9.8 pF Miller capacitor with slew boosts, fixed res_high_po divider |
 | por | vraw vreg vtap vref vref_ok ib por_h por_n vss | comparator whose hysteresis comes from a second input device switched in by its output |
