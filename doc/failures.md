@@ -84,7 +84,7 @@ Each note gives what failed, its cause and its fix.
 51. A stack of two pfet_01v8_lvt diodes (0.42/8 um each) with the rest of the rebuilt limiter unchanged clamped at 2.19 V at 1 uA at ff_hot and 3.26 V at 1 mA at ss_cold. One diode is the only fit. The knee is that diode's drop plus the first inverter's trip on the sense node, so it already carries a PMOS and an NMOS threshold, 1.31 V at ff_hot and 1.78 V at ss_cold in the 1.27 to 1.85 V window.
 52. Two plain CMOS inverters between the sense node and the shunt gave -45 to -110 degrees of phase margin at 10 uA. Each bias-free inverter runs at a fraction of a microampere at the knee, so its output pole lies near 0.3 to 2 MHz, inside the loop's crossover. A diode-connected nfet_01v8 on the shunt gate now loads the second inverter, so the shunt mirrors its current and the gate pole stays above crossover, and a 1 pF MIM capacitor on the first inverter's output makes that node the only slow pole.
 53. With a mirror ratio of about 240 between the shunt and its diode, the diode's own pole at 10 uA fell onto the crossover and left 20 to 30 degrees. A ratio of 14 gives 47 to 56 degrees at 10 uA and 87 degrees at 1 mA.
-54. A capacitor from vraw to the sense node or to the shunt gate does not carry the step in this circuit. A 3 by 3 um MIM capacitor to the sense node lowered the ss_cold step peak by 7 mV and cost 5 degrees at 10 uA, and a 8 by 8 um one to the shunt gate left the peak unchanged, because the mirror diode holds that gate, and cut the margin to 10 to 20 degrees. Neither is fitted. The fast path is the second inverter's PMOS, whose gate is held by the 1 pF capacitor, so its drive rises with vraw at once.
+54. A capacitor from vraw to the sense node or to the shunt gate does not carry the step in this circuit. A 3 by 3 um MIM capacitor to the sense node lowered the ss_cold step peak by 7 mV and cost 5 degrees at 10 uA, and a 8 by 8 um one to the shunt gate left the peak unchanged, because the mirror diode holds that gate, and cut the margin to 10 to 20 degrees. A 6 by 6 um capacitor to the sense node lowered a step from 1.40 V by about 0.2 V in a block run at ss_cold, but the -6 dBm slope then fired it, so a slow rise stalled under 1.3 V at ff_hot, and the margin at 10 uA fell to 43 degrees. None is fitted. The fast path is the second inverter's PMOS, whose gate is held by the 1 pF capacitor, so its drive rises with vraw at once.
 55. The limiter misses the power step at ss_cold: limstep reads 2.08 V from the 40 uA clamp and overstep 2.42 V (multiplier devices 3.61 V) from 1.40 V. From the clamp the held PMOS must take the shunt from 40 uA to 2.5 mA, and it already runs in strong inversion at the clamp, so that needs about 0.3 V more on vraw. From below the knee its gate sits at vraw, and it only conducts once vraw has risen by its threshold. Attempts recorded: the PMOS at W 6, 10, 12 and 16 um gave limstep peaks at ss_cold of 2.23, 2.15, 2.14 and 2.07 V while the current at a forced 1.95 V rose towards the 20 mA budget; a pfet_01v8_lvt there gave 1.97 V but drew 0.33 mA at 1.30 V at ff_hot; a smaller holding capacitor (0.3 pF) gave 2.09 V with negative phase margin at 10 uA. The rows stay open.
 56. During a slow rise from 0 V, the 1 pF capacitor holds the first inverter's output low, so the second inverter's PMOS conducts and the shunt takes part of the current until the mirrored sense current catches up. With 30 uA into 20 pF the rail passed 1.3 V after 1.7 to 1.8 us instead of 0.9 us, and it held near 1.1 to 1.2 V for about 0.5 us at ss_cold. A smaller capacitor or a stronger pull-up trades this against the phase margin at 10 uA or the knee.
 57. Scratch decks run without signoff's .spiceinit (ngbehavior=hsa) gave phase margins up to 9 degrees higher than signoff's runs of the same netlist. The sizes were rechecked under that initialisation.
