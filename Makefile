@@ -8,7 +8,7 @@ CELLS    = multiplier limiter bias regulator por testif
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS  = build/layout/multiplier.gds
+LAYOUTS  = build/layout/multiplier.gds build/layout/limiter.gds
 
 # xschem wants a writable ~/.xschem, and parallel runs share no undo files
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -45,7 +45,8 @@ doc/%_layout.png: build/layout/%.gds layout/snapshot.py
 
 layout: netlists $(LAYOUTS)
 	signoff run signoff/multiplier.toml
-	$(MAKE) doc/multiplier_layout.png
+	signoff run signoff/limiter.toml
+	$(MAKE) doc/multiplier_layout.png doc/limiter_layout.png
 
 # ------------------------------------------------------------------------------
 # Design runs

@@ -84,3 +84,8 @@ Each note gives what failed, its cause and its fix.
 51. The first drawn multiplier left 0.2 um between the metal3 pads of each via2 and the via3 above it, so LVS found every capacitor top plate on a net of its own. One metal3 pad now covers both vias of a stack.
 52. The metal3 bridge meant to join the two pump capacitors' bottom plates was drawn around the stage boundary and ended 1.07 um short of the first plate, and LVS found the second pump capacitor off rf. The bridge now spans the gap between the plates.
 53. Into a 4.2 uA current sink at -10 dBm, the multiplier alone ran its rail to 5.26 V at tt and 7.0 V at ss_cold, far past the native devices' rating, and at ss_cold the rail was still rising after 40 us (the extrapolation refused a figure). The block bench loads it with the budget's 4.2 uA at 1.2 V as a resistor, which settles in 16 us at 2.12 V (ff_hot) to 4.00 V (ss_cold).
+
+## Limiter layout
+
+54. The first drawn limiter left the top gate contact of the gate diode MG unwired, and its metal1 pad from the generator (0.29 x 0.23 um) broke the 0.083 um² minimum area in both decks. The top contact row is now joined to the drain like the bottom one.
+55. A 31 x 2.5 um metal1 sheet joined the pull-down's ring to the vss strap. Magic's full rules flagged the 0.28 um spacing of large metal1 (met1.3a) twice where that sheet met the ring's metal1 row beside the last segment's pad, while KLayout's deck passed. The ring now reaches the strap through 1 um columns, which are not large metal.
