@@ -321,9 +321,12 @@ rect via2 [expr {$vraw_strap_x + 0.5}] [expr {$vraw_low + 0.5}] [expr {$right_ed
 # Straight segments at a 0.83 um pitch, joined in series by metal1 at
 # alternate ends. The first segment's top end is s and the last one's top
 # end goes to the ring's metal1 row, which is vss. The row reaches the strap
-# by 1 um columns, since a wider sheet would bring the 0.28 um spacing of
-# large metal1 to the pads below it.
+# by 1 um columns, because a wide sheet there broke Magic's spacing rule of
+# large metal1 (met1.3a) beside the last pad.
 
+if {$rs_segments % 2} {
+    error "the pull-down needs an even number of segments to end at its top"
+}
 place $rs $rs_x $rs_y
 set rs_pitch 0.83
 set pad_low  [expr {$rs_segment / 2.0 - 0.055}]

@@ -8,4 +8,4 @@ KLayout's deck and Magic's full rules were clean at the first run. Wires inside 
 
 Magic exits with 0 after a Tcl error, so the Makefile deletes the GDS before the run and fails when none is written. The kit's generator prints a warning about `snap` and "Box tool must be present", both harmless. `layout/snapshot.py` writes the PNG of a cell with KLayout (`-rd gds=... -rd cell=... -rd png=...`) and shows only the drawing layers.
 
-The limiter's script keeps every device size in one table at its top and computes the strip, gate row and ring offsets from those sizes with the generator's spacings (strips at l/2 + 0.145 um for one finger, a finger pitch of l + 0.29 um and at least 0.48 um, ring columns 0.57 um outside the outer strip). The diode MD and the mirror MP1 are stacked in one column whose n-wells touch, with one extra n-well rectangle over both. The shunt MSH has ten fingers in one p+ ring, with every strip widened to 0.32 um under a via1 column: the source strips rise on metal2 fingers into the vss strap below and the drain strips into the vraw strap above. Each strap is two layers of 12 um (metal1 and metal2 for vss, metal2 and metal3 for vraw), since 20 mA at about 1 mA per um needs 20 um of metal. The pull-down RS is 40 straight segments of 50 um in one ring, joined at alternate ends by metal1, and LVS merges them into the schematic's 2000 um device; Magic extracts them as res_high_po_0p35, which the match accepts. Two traps were met in DRC: a gate contact pad left unwired is under the metal1 minimum area, and a wide metal1 sheet over the resistor's ring row brought Magic's large-metal spacing to the pads below it.
+The limiter's script keeps every device size in one table at its top and computes the strip, gate row and ring offsets from those sizes with the generator's spacings (strips at l/2 + 0.145 um for one finger, a finger pitch of l + 0.29 um and at least 0.48 um, ring columns 0.57 um outside the outer strip). The diode MD and the mirror MP1 are stacked in one column whose n-wells touch, with one extra n-well rectangle over both. The shunt MSH has ten fingers in one p+ ring, with every strip widened to 0.32 um under a via1 column: the source strips rise on metal2 fingers into the vss strap below and the drain strips into the vraw strap above. Each strap is two layers of 12 um (metal1 and metal2 for vss, metal2 and metal3 for vraw), since 20 mA at about 1 mA per um needs 20 um of metal. The fingers themselves are not sized for it: at the tester's 1.95 V each 0.32 um metal2 finger carries about 4 mA over its 5 um length, and electromigration is not checked by the sign-off. The pull-down RS is 40 straight segments of 50 um in one ring, joined at alternate ends by metal1, and LVS merges them into the schematic's 2000 um device; Magic extracts them as res_high_po_0p35, which the match accepts. Two traps were met in DRC: a gate contact pad left unwired is under the metal1 minimum area, and a wide metal1 sheet on the resistor's ring row broke Magic's spacing rule of large metal1 beside the last segment's pad.
