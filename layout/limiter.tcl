@@ -115,8 +115,9 @@ set rs  [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
 load limiter
 
 # Offsets from a device's origin, as the generators draw them. Drain and
-# source strips are 0.23 um wide and lie at l/2 + 0.145 for one finger, at a
-# pitch of l + 0.29 (at least 0.48) for several. Gate contact rows lie 0.16 um
+# source strips are 0.23 um wide and lie at l/2 + 0.145 for one finger. The
+# finger pitch is l + 0.29, but 0.48 at l = 0.15, where the staggered gate
+# contacts set it. Gate contact rows lie 0.16 um
 # (nfet) or 0.205 um (pfet) beyond the strips, and ring columns 0.57 um
 # outside the outer strip. Every via1 landing widens a strip to 0.32 um.
 proc strip {l} { expr {$l / 2.0 + 0.145} }
@@ -128,8 +129,8 @@ set ring_half  0.115
 # ------------------------------------------------------------------------------
 # Sense column
 # ------------------------------------------------------------------------------
-# The diode MD and its mirror MP1 are stacked in one column whose rings touch,
-# so both sit in one n-well at one temperature. MD's left strip and gates are
+# The diode MD and its mirror MP1 are stacked in one column under one n-well
+# rectangle, so both share a well and a temperature. MD's left strip and gates are
 # s, its right strip vraw. MP1's left strip is a, its right strip vraw.
 
 set mp1_y [expr {($md_w + $mp1_w) / 2.0 + 2 * 1.095}]
