@@ -118,3 +118,8 @@ Each note gives what failed, its cause and its fix.
 63. The limiter misses the power step at ss_cold: limstep reads 2.08 V from the 40 uA clamp and overstep 2.42 V (multiplier devices 3.61 V) from 1.40 V. From the clamp the held PMOS must take the shunt from 40 uA to 2.5 mA, and it already runs in strong inversion at the clamp, so that needs about 0.3 V more on vraw. From below the knee its gate sits at vraw, and it only conducts once vraw has risen by its threshold. Attempts recorded: the PMOS at W 6, 10, 12 and 16 um gave limstep peaks at ss_cold of 2.23, 2.15, 2.14 and 2.07 V while the current at a forced 1.95 V rose towards the 20 mA budget; a pfet_01v8_lvt there gave 1.97 V but drew 0.33 mA at 1.30 V at ff_hot; a smaller holding capacitor (0.3 pF) gave 2.09 V with negative phase margin at 10 uA. The rows stay open.
 64. During a slow rise from 0 V, the 1 pF capacitor holds the first inverter's output low, so the second inverter's PMOS conducts and the shunt takes part of the current until the mirrored sense current catches up. With 30 uA into 20 pF the rail passed 1.3 V after 1.7 to 1.8 us instead of 0.9 us, and it held near 1.1 to 1.2 V for about 0.5 us at ss_cold. A smaller capacitor or a stronger pull-up trades this against the phase margin at 10 uA or the knee.
 65. Scratch decks run without signoff's .spiceinit (ngbehavior=hsa) gave phase margins up to 9 degrees higher than signoff's runs of the same netlist. The sizes were rechecked under that initialisation.
+
+## Limiter layout
+
+66. The first drawn limiter left the top gate contact of the gate diode MG unwired, and its metal1 pad from the generator (0.29 x 0.23 um) broke the 0.083 um² minimum area in both decks. The top contact row is now joined to the drain like the bottom one.
+67. A 31 x 2.5 um metal1 sheet joined the pull-down's ring to the vss strap. Magic's full rules flagged the 0.28 um spacing of large metal1 (met1.3a) twice where that sheet met the ring's metal1 row beside the last segment's pad, while KLayout's deck passed. The ring now reaches the strap through 1 um columns, which are not large metal.
