@@ -55,7 +55,7 @@ layout: netlists $(LAYOUTS)
 N   ?= 1..5
 IDC ?= 3u
 VDC ?= 1.2
-BENCHES = rf overdrive efficiency testmode por quiescent regulation regloop limloop startup
+BENCHES = rf overdrive onset overstep efficiency testmode testload por quiescent regulation regloop limloop limstep linestep loadstep startup
 
 sizing:
 	$(PYTHON) -m daelix.sizing --stages $(N) --idc $(IDC) --vdc $(VDC)
@@ -74,7 +74,7 @@ corners: all
 	done
 
 mc: all
-	for bench in por regulation; do signoff sim signoff/frontend.toml $$bench --corner tt --samples 30 || exit 1; done
+	for bench in por regulation limloop testload; do signoff sim signoff/frontend.toml $$bench --corner tt --samples 30 || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Crossings, run by hand outside CI
