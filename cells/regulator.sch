@@ -264,19 +264,19 @@ C {devices/capa.sym} 1100 1760 0 0 {name=cw_dm m=1 value=2f footprint=1206 devic
 C {devices/lab_pin.sym} 1100 1730 2 0 {name=lcw_dm_p lab=dm}
 C {devices/lab_pin.sym} 1100 1790 2 0 {name=lcw_dm_m lab=vss}
 T {wire estimate} 1130 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1260 0 0 {name=MPS L=0.5 W=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1260 0 0 {name=MPS L=0.5 W=8 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1230 0 1 {name=lMPS_s sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 600 1260 0 0 {name=lMPS_g sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 640 1290 0 1 {name=lMPS_d sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 640 1260 0 1 {name=lMPS_b sig_type=std_logic lab=vraw}
-T {four fingers of MPB: sink at most 6 uA} 680 1190 0 0 0.2 0.2 {}
+T {eight fingers of MPB: sink at most 12 uA} 680 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1260 0 0 {name=MKD L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1230 0 1 {name=lMKD_d sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1020 1260 0 0 {name=lMKD_g sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1060 1290 0 1 {name=lMKD_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 1260 0 1 {name=lMKD_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1260 0 0 {name=MSK L=0.5 W=30 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1230 0 1 {name=lMSK_d sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1480 1230 0 1 {name=lMSK_d sig_type=std_logic lab=ks}
 C {devices/lab_pin.sym} 1440 1260 0 0 {name=lMSK_g sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1480 1290 0 1 {name=lMSK_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 1260 0 1 {name=lMSK_b sig_type=std_logic lab=vss}
@@ -299,3 +299,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 1260 0 0 {name=CK model=cap_mim_m3_1 W=40
 C {devices/lab_pin.sym} 2720 1230 0 0 {name=lCK_t sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2720 1290 0 0 {name=lCK_b sig_type=std_logic lab=vraw}
 T {3.2 pF from vraw: a rising raw rail opens the sink before vreg overshoots} 2780 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 1520 0 0 {name=MSC L=0.15 W=15 nf=15 ad=4.35 as=4.35 pd=38.7 ps=38.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2740 1490 0 1 {name=lMSC_d sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2700 1520 0 0 {name=lMSC_g sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 2740 1550 0 1 {name=lMSC_s sig_type=std_logic lab=ks}
+C {devices/lab_pin.sym} 2740 1520 0 1 {name=lMSC_b sig_type=std_logic lab=vss}
+T {LVT cascode on vtap: sink idle while vreg is low} 2780 1450 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1760 0 0 {name=cw_ks m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 1730 2 0 {name=lcw_ks_p lab=ks}
+C {devices/lab_pin.sym} 1700 1790 2 0 {name=lcw_ks_m lab=vss}
+T {wire estimate} 1730 1750 0 0 0.2 0.2 {}
