@@ -123,3 +123,14 @@ Each note gives what failed, its cause and its fix.
 
 66. The first drawn limiter left the top gate contact of the gate diode MG unwired, and its metal1 pad from the generator (0.29 x 0.23 um) broke the 0.083 um² minimum area in both decks. The top contact row is now joined to the drain like the bottom one.
 67. A 31 x 2.5 um metal1 sheet joined the pull-down's ring to the vss strap. Magic's full rules flagged the 0.28 um spacing of large metal1 (met1.3a) twice where that sheet met the ring's metal1 row beside the last segment's pad, while KLayout's deck passed. The ring now reaches the strap through 1 um columns, which are not large metal.
+
+## Sink after start-up
+
+68. With the raw-rail capacitor on the sink's mirror node (note 56), the reset released and then came back above vreg below 1.00 V on the startup bench's 1 us ramp at four crossing corners: reset_while_low read 0.9998 V at sf_cold, 0.9966 V at sf_hot, 0.9746 V at fs_hot and 0.9872 V at ff_high_rc. vreg_light_load read 1.2658 V at sf_hot and 1.95 V. In the sf_cold run the mirror node still sat at 0.58 V 2 us after the ramp, because its 3.2 pF drains only through the diode, so the sink still took 3.3 uA. The pass device, its gate already at the OTA's floor of 0.23 V, gave only 7.3 uA at -40 C from 1.3 V, and vreg stayed near 0.99 V for about 40 us. Tried, each run with startup, loadstep and linestep at the locked and crossing corners:
+    1. A current limit under the sink, an nfet_01v8 with its gate on ib (8 and 30 fingers of L 0.5). reset_while_low was met, but linestep_high read 1.342 and 1.267 V and vreg_light_load 1.369 and 1.328 V, since the light-load peak needs the sink's full current.
+    2. A smaller capacitor on the mirror node (1.6 and 0.8 pF). At 0.8 pF reset_while_low was met, but linestep_high read 1.276 V at sf_hot and linestep_low 1.120 V at fs_hot. At 1.6 pF linestep_high read 1.267 V. vreg_light_load hardly moved (1.265 and 1.264 V).
+    3. A 300 kohm res_high_po from the mirror node to vss, to drain its charge. It also swallows the overshoot detector's drive to the sink, so linestep_high read 1.387 V, vreg_light_load 1.525 V and vreg_step_off 1.325 V, and reset_while_low still read 0.997 V at ff_high_rc.
+    4. An nfet_01v8 of 21 fingers from the mirror node to vss, gated by the deficit detector's diode node. reset_while_low still read 0.9995 V at sf_cold, and linestep_high 1.366 V, since the detector also fires at the linestep bench's 1.1 V start.
+    5. A bleed of two ib units on the mirror node, with the detector's drive to the sink raised from four to six fingers. vreg_light_load was met (1.258 V), but the node then rests at 0 V and takes about 0.25 us to reach the sink's threshold, so linestep_high read 1.358 V, and reset_while_low still read 0.995 V at ff_high_rc.
+    6. A cascode between vreg and the sink with its gate on vtap, so that the sink starves once vreg falls. reset_while_low was met everywhere. With an nfet_01v8 of W/L 30/0.5, linestep_high read 1.264 V at ff_hot and vreg_light_load 1.276 V at sf_hot, and at W 60 1.269 and 1.278 V, since the gate's capacitance slows vtap and so vfb. An nfet_01v8_lvt of W/L 30/0.5 gave 1.263 and 1.274 V, and of W/L 15/0.15 1.258 and 1.272 V.
+69. Fix: the LVT cascode of W/L 15/0.15 on vtap, and eight fingers instead of four in the detector's drive to the sink, so the sink takes up to 12 uA from the detector alone. Over the locked corners and the seven crossings, reset_while_low reads at most 0.0047 V (fs_cold), vreg_light_load 1.256 V (sf_hot, 1.95 V), linestep_high 1.256 V (sf_hot, 1.255 V at ff_hot) and vreg_step_off 1.257 V (sf_cold). vreg_step_on reads 1.1301 (tt), 1.1340 (ss_cold) and 1.1283 V (ff_hot) at 1.3 V and stays open (note 58). The quiescent current at tt is 1.467 uA.
