@@ -299,7 +299,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 1260 0 0 {name=CK model=cap_mim_m3_1 W=40
 C {devices/lab_pin.sym} 2720 1230 0 0 {name=lCK_t sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2720 1290 0 0 {name=lCK_b sig_type=std_logic lab=vraw}
 T {3.2 pF from vraw: a rising raw rail opens the sink before vreg overshoots} 2780 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 1520 0 0 {name=MSC L=0.15 W=15 nf=15 ad=4.35 as=4.35 pd=38.7 ps=38.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 1520 0 0 {name=MSC L=0.15 W=20 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2740 1490 0 1 {name=lMSC_d sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2700 1520 0 0 {name=lMSC_g sig_type=std_logic lab=vtap}
 C {devices/lab_pin.sym} 2740 1550 0 1 {name=lMSC_s sig_type=std_logic lab=ks}
