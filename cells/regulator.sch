@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 2740 1490 0 1 {name=lMSC_d sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2700 1520 0 0 {name=lMSC_g sig_type=std_logic lab=vtap}
 C {devices/lab_pin.sym} 2740 1550 0 1 {name=lMSC_s sig_type=std_logic lab=ks}
 C {devices/lab_pin.sym} 2740 1520 0 1 {name=lMSC_b sig_type=std_logic lab=vss}
-T {LVT cascode on vtap: sink idle while vreg is low} 2780 1450 0 0 0.2 0.2 {}
+T {LVT cascode on vtap, L 0.15 to spare vtap: sink idle while vreg is low} 2780 1450 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 1760 0 0 {name=cw_ks m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 1730 2 0 {name=lcw_ks_p lab=ks}
 C {devices/lab_pin.sym} 1700 1790 2 0 {name=lcw_ks_m lab=vss}

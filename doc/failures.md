@@ -133,4 +133,6 @@ Each note gives what failed, its cause and its fix.
     4. An nfet_01v8 of 21 fingers from the mirror node to vss, gated by the deficit detector's diode node. reset_while_low still read 0.9995 V at sf_cold, and linestep_high 1.366 V, since the detector also fires at the linestep bench's 1.1 V start.
     5. A bleed of two ib units on the mirror node, with the detector's drive to the sink raised from four to six fingers. vreg_light_load was met (1.258 V), but the node then rests at 0 V and takes about 0.25 us to reach the sink's threshold, so linestep_high read 1.358 V, and reset_while_low still read 0.995 V at ff_high_rc.
     6. A cascode between vreg and the sink with its gate on vtap, so that the sink starves once vreg falls. reset_while_low was met everywhere. With an nfet_01v8 of W/L 30/0.5, linestep_high read 1.264 V at ff_hot and vreg_light_load 1.276 V at sf_hot, and at W 60 1.269 and 1.278 V, since the gate's capacitance slows vtap and so vfb. An nfet_01v8_lvt of W/L 30/0.5 gave 1.263 and 1.274 V, and of W/L 15/0.15 1.258 and 1.272 V.
-69. Fix: the LVT cascode of W/L 15/0.15 on vtap, and eight fingers instead of four in the detector's drive to the sink, so the sink takes up to 12 uA from the detector alone. Over the locked corners and the seven crossings, reset_while_low reads at most 0.0047 V (fs_cold), vreg_light_load 1.256 V (sf_hot, 1.95 V), linestep_high 1.256 V (sf_hot, 1.255 V at ff_hot) and vreg_step_off 1.257 V (sf_cold). vreg_step_on reads 1.1301 (tt), 1.1340 (ss_cold) and 1.1283 V (ff_hot) at 1.3 V and stays open (note 58). The quiescent current at tt is 1.467 uA.
+    7. The W/L 15/0.15 cascode with twelve fingers instead of four in the detector's drive to the sink. vreg_light_load read 1.255 V, but linestep_low fell to 1.113 V at fs_hot.
+    8. The W/L 15/0.15 cascode with eight fingers in that drive met every row but vreg_step_on, and the onset bench read onset_vreg_high 1.2597 V at ss_cold. At W 30 the onset peak fell to 1.2557 V, but reset_while_low read 0.998 V at ff_high_rc.
+69. Fix: an nfet_01v8_lvt cascode of W/L 20/0.15 between vreg and the sink, gate on vtap, and eight fingers instead of four in the detector's drive to the sink, so the detector alone can make the sink take up to 12 uA. Over the locked corners and the seven crossings, reset_while_low reads at most 0.0050 V (fs_cold, 0.0015 V at sf_cold), vreg_light_load 1.256 V (sf_hot, 1.95 V), linestep_high 1.257 V (sf_hot, 1.256 V at ff_hot), linestep_low 1.140 V and vreg_step_off 1.257 V (sf_cold). The onset bench reads onset_vreg_high 1.257 V at ss_cold. vreg_step_on reads 1.1301 (tt), 1.1340 (ss_cold) and 1.1283 V (ff_hot) at 1.3 V and stays open (note 58). The quiescent current at tt is 1.467 uA.
