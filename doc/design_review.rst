@@ -87,3 +87,54 @@ The table below lists the cases of the second reading and where each stands.
 |    | 2.20 V (tt) and 2.50 V (ss_cold), since the limiter's shunt  |           | step but left 4 mV of clamp margin and 2.85 uA of leakage  | (pending)                             |
 |    | gate discharges slowly                                       |           | at ff_hot                                                  |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+
+3. Second round and the first circuit
+-------------------------------------
+
+The plan was read again after the first circuit, and whole-circuit runs of that circuit were studied. The table
+below lists those cases, numbered as in the plan's own review, with the fix taken and the rows that cover them.
+
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| No | Failing case                                                 | Severity  | Fix                                                        | Covered by                            |
++====+==============================================================+===========+============================================================+=======================================+
+| 15 | A wide nfet_01v8 shunt gated straight from the sense node    | high      | One pfet_01v8_lvt diode into a 2 mm res_high_po, an        | clamp_low_current,                    |
+|    | needs 0.14 V at 1 uA (ff_hot) and 0.76 V at 1 mA (ss_cold),  |           | inverter pair on vraw and an nfet_01v8 shunt that mirrors  | clamp_high_current,                   |
+|    | a spread wider than the 1.27 to 1.85 V window, and each      |           | the second inverter 1 to 14. A stack of two diodes clamped | clamp_low_mismatch,                   |
+|    | subthreshold diode in the stack adds about 0.35 V of spread  |           | at 2.19 V (ff_hot) and 3.26 V (ss_cold)                    | clamp_high_mismatch                   |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 16 | A running tag at the ss_cold clamp stepped to +10 dBm pushes | high      | The second inverter's PMOS, whose gate the holding         | limstep_peak, vraw_step_limit,        |
+|    | 0.5 to 2.5 mA into 20 pF, so vraw crosses its 0.15 V of      |           | capacitor keeps still while vraw rises, is the fast path.  | step_device_stress (pending)          |
+|    | headroom in 1 to 10 ns, while the sense node settles in tens |           | A capacitor into the sense node or the shunt gate did not  |                                       |
+|    | of nanoseconds                                               |           | carry the step. The block bench meets the step at tt and   |                                       |
+|    |                                                              |           | ff_hot, and ss_cold stays open after three recorded        |                                       |
+|    |                                                              |           | attempts                                                   |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 17 | The reset releases near vreg 1.05 V, so a low bound judged   | medium    | The low bound is judged from vreg's first crossing of 1.14 | onset_vreg_high, onset_vreg_low,      |
+|    | from release fails by construction. After release vraw       |           | V and the high bound from release. A 3.2 pF capacitor from | linestep_high, linestep_low,          |
+|    | climbs about 1.2 V/us while the OTA slews the pass gate at   |           | vraw opens the sink on vreg while the raw rail rises, and  | reset_while_low                       |
+|    | about 25 mV/us, so the rise lands on the pass device         |           | an LVT cascode gated from vtap starves the sink once vreg  |                                       |
+|    |                                                              |           | falls, so its charge cannot hold vreg below 1.00 V after   |                                       |
+|    |                                                              |           | release                                                    |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 18 | The CPU table assumed 30 s per RF microsecond, and an        | medium    | Table redone at 55 s per RF microsecond, and the extracted | README, run time                      |
+|    | extracted core could push the efficiency search near the     |           | core's rate measured at ss_cold and at +10 dBm             |                                       |
+|    | 30-minute limit of one run                                   |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 19 | Selecting vreg on the probe shares the pad's 10 pF with      | medium    | Channel 2 is a two-stage buffer on vraw, so the pad's      | probe_vreg_low, probe_vreg_high,      |
+|    | vreg's 20 to 30 pF, which took vreg to 0.93 to 0.96 V at     |           | charge comes from vraw and vreg drives only a gate         | probe_vreg_err, probe_reset           |
+|    | vraw 1.3 V, below the re-assertion level                     |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 20 | The first limiter was an NMOS sense chain, an inverting      | high      | Rebuilt as specified (case 15) and drawn in Magic with its | limloop rows, limiter configuration   |
+|    | stage and a pfet_01v8_hvt shunt with a 16 mm resistor, not a |           | pull-down in forty 50 um segments                          |                                       |
+|    | PMOS stack gating an NMOS shunt                              |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 21 | From empty pumps and storage at -6 dBm and ss_cold, vreg     | medium    | Onset bench from empty nodes, and the coupled sink of case | onset_vreg_high, onset_vreg_low       |
+|    | reached 1.271 V about 0.65 us after release, where the       |           | 17                                                         |                                       |
+|    | forced-ramp row read 1.190 V                                 |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+
+
+The efficiency trials used to start with an initial condition on por_n, while the rf bench holds the reset
+through vref_ok for its first 0.2 us. The trials now start the same way as the rf bench. On the schematic core
+of commit 7f61c27 the typical corner then gave a threshold of -18.10 dBm and a confirmed -18.00 dBm
+(`signoff sim signoff/frontend.toml efficiency --corner tt`), the same figures as before the change.
