@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 540 -350 2 0 {name=lMN1_b lab=vss}
 N 520 -620 520 -500 {lab=a}
 N 520 -500 520 -380 {lab=a}
 N 520 -500 650 -500 {lab=a}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -250 0 0 {name=CA model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -250 0 0 {name=CA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 650 -500 650 -280 {lab=a}
 N 650 -220 650 0 {lab=vss}
 N 650 -500 740 -500 {lab=a}
@@ -93,7 +93,7 @@ T {0.35/2000, 1.9 Mohm pull-down} 60 -400 0 0 0.2 0.2 {}
 T {sense s} 240 -570 0 0 0.2 0.2 {}
 T {0.42/4, mirrors twice the sense current} 400 -760 0 0 0.2 0.2 {}
 T {1.5/1, trips the first inverter} 400 -290 0 0 0.2 0.2 {}
-T {30x30 MIM, 1.8 pF, slow pole on a for 45 deg at 10 uA} 600 -170 0 0 0.2 0.2 {}
+T {22x22 MIM, 1 pF, slow pole on a for 45 deg at 10 uA} 600 -170 0 0 0.2 0.2 {}
 T {16/0.5 in 4 fingers, sets 15 mA at a forced 1.95 V} 700 -760 0 0 0.2 0.2 {}
 T {1/0.5, holds g low below the knee} 700 -290 0 0 0.2 0.2 {}
 T {3.5/0.15 diode load, mirror of 1 to 14} 930 -290 0 0 0.2 0.2 {}

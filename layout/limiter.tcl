@@ -18,7 +18,7 @@ set mp2_w     4.0   ; set mp2_l     0.5  ; set mp2_nf   4
 set mn2_w     1.0   ; set mn2_l     0.5
 set mg_w      3.5   ; set mg_l      0.15
 set msh_w     5.0   ; set msh_l     0.15 ; set msh_nf  10
-set ca_w     30.0   ; set ca_l     30.0
+set ca_w     22.0   ; set ca_l     22.0
 set rs_w      0.35  ; set rs_l   2000.0  ; set rs_segments 40
 
 # ------------------------------------------------------------------------------
@@ -39,11 +39,11 @@ set vraw_y      7.3
 set s_y        -4.2
 set g_y        -5.0
 set a_drop_x   24.0
-set ca_x       56.0
-set ca_y      -37.0
+set ca_x       52.0
+set ca_y      -33.0
 set rs_x       19.0
 set rs_y      -49.0
-set right_edge 72.5
+set right_edge 64.5
 
 # The shunt carries up to 20 mA when the tester forces 1.95 V. At about 1 mA
 # per um, 20 mA needs 20 um of metal, so each strap is two layers of 12 um
