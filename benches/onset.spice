@@ -13,6 +13,11 @@
 * to 10 us, as in the overdrive deck.
 .option reltol = 1e-3
 
+* From empty nodes at ff_hot the test load's long-channel diode stack stalled
+* the step control at 0.56 us (time step too small). A 1e15 ohm shunt on every
+* node lets it through and moves no figure.
+.option rshunt = 1e15
+
 * ------------------------------------------------------------------------------
 * Antenna, die and tester
 * ------------------------------------------------------------------------------

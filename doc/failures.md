@@ -141,3 +141,8 @@ Each note gives what failed, its cause and its fix.
 
 70. On the extracted limiter the phase margin at 10 uA was 33.98 degrees at fs_cold and 41.1 degrees at ss_low_rc, against 47.1 at ff_hot. The slow pole on the first inverter's output sat too close to the crossover when the NMOS is fast and the PMOS slow, and when the capacitor is low. Tried in scratch runs of ngspice on the extracted netlist with the sign-off's initialisation and sizes edited in place, fs_cold, ss_low_rc and ff_hot at 10 uA: a 16 x 16 um capacitor (15.3, 28.3 and 31.0 degrees), 28 x 28 um (48.3, 46.2 and 54.8), 34 x 34 um (58.1, 48.6 and 58.5); MN1 at W 1 um (40.5, 36.5 and 46.7) and at W 2.5 um (29.9, 42.1 and 46.7); MP1 at L 2 um with a 32 um capacitor (31.6 at ss_low_rc); MP1 at L 3 um with a 30 um capacitor (44.9 at fs_cold). A 30 x 30 um capacitor, the generator's largest at about 1.8 pF, was drawn and passed the limiter's sign-off, and the limloop bench read 52.6 (fs_cold), 47.4 (ss_low_rc), 68.9 (ff_high_rc), 56.3 (sf_cold), 60.6 (tt), 63.7 (ss_cold) and 56.5 degrees (ff_hot). The clamp did not move, and limstep read 2.076 V at ss_cold (2.074 V before). But the onset bench at ss_cold then left vreg at 1.112 V after 4 us, where the 22 um capacitor reaches 1.14 V at 3.07 us, because the larger capacitor holds the shunt on longer during the rise (note 64). It was taken out, and the rows stay open at fs_cold and ss_low_rc. The slow rise and the margin at 10 uA pull the capacitor in opposite directions, so a start-up pull-up on the first inverter's output is the next step.
 71. The clamp misses its window at the passive crossings: 1.8557 V at 1 mA at ss_low_rc and 1.2108 V at 1 uA at ff_high_rc. From ss_cold to ss_low_rc the low resistor raises the knee by 79 mV, and from ff_hot to ff_high_rc the high one lowers it by 95 mV, so the knee spreads over 0.645 V against the window's 0.58 V, and no shift of the knee can meet both. The resistor's spread reaches the knee through the diode's overdrive and the first inverter's trip. Tried in the same scratch runs with the 30 um capacitor, each as ss_low_rc at 1 mA and ff_high_rc at 1 uA: MP1 at L 3 um (1.878 and 1.239 V), MD at L 10 um with MN1 at W 2 um (1.905 and 1.266 V), MP1 at L 3 um with MN1 at L 1.5 um (1.890 and 1.253 V). None narrows the spread below 0.637 V. MD at L 12 um narrowed it to 0.575 V at 1 uA, but put the knee at 1.929 V at ss_low_rc and cut the margin there to 33 degrees with a 32 um capacitor, and MD at L 5 um widened it (1.722 and 1.059 V at 1 uA). The rows stay open at the passive crossings. A knee that does not follow the pull-down's value is the next step.
+
+## Onset bench
+
+72. From empty nodes at ff_hot the onset bench stopped at 0.56 us with a time step too small at the test load's diode stack (three nfet_01v8 of L 16 um in series). The deck sets rshunt to 1e15 ohm. A run with the gear method instead gave the same figures within 0.6 mV (vreg_max 1.2114 against 1.2108 V).
+
