@@ -15,7 +15,8 @@
 
 * From empty nodes at ff_hot the test load's long-channel diode stack stalled
 * the step control at 0.56 us (time step too small). A 1e15 ohm shunt on every
-* node lets it through and moves no figure.
+* node lets it through. The gear method instead gave the same figures within
+* 0.6 mV.
 .option rshunt = 1e15
 
 * ------------------------------------------------------------------------------
