@@ -4,7 +4,7 @@
 
 [[spec]]
 name   = "vreg"
-figure = "rf.vreg"
+figure = "regulation.vreg"
 min    = 1.14
 max    = 1.26
 unit   = "V"
