@@ -149,4 +149,4 @@ Each note gives what failed, its cause and its fix.
 
 ## Crossings
 
-73. The test load meets 2.85 to 3.15 uA at the locked corners, where the res_high_po and the bias current fed into its middle move together, but reads 2.24 uA at ff_high_rc, 2.49 uA at sf_hot, 3.31 uA at sf_cold, 3.48 uA at fs_cold and 3.96 uA at ss_low_rc, where process and passives move apart. At fs_hot its block bench stalled on time steps and was stopped with no figure. No fix is in. A load set by vref across a resistor alone would carry only the resistor's own spread.
+73. The test load meets 2.85 to 3.15 uA at the locked corners, where the res_high_po and the bias current fed into its middle move together, but reads 2.24 uA at ff_high_rc, 2.49 uA at sf_hot, 3.31 uA at sf_cold, 3.48 uA at fs_cold and 3.96 uA at ss_low_rc, where process and passives move apart. At fs_hot its block bench stalled on time steps and was stopped with no figure. No fix is in.
