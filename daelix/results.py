@@ -16,6 +16,7 @@ NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "sche
 # Benches of the whole circuit, where the drawn blocks are extracted and the
 # other cells stay schematics, which signoff reports as schematic.
 CORE_BENCHES = {"rf", "overdrive", "onset", "overstep", "efficiency", "testmode"}
+LOGIC_BENCHES = {"logic_sim"}
 
 
 class ResultsError(Exception):
@@ -75,7 +76,7 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError as error:
                 raise ResultsError(f"{path}: cannot read the value '{record['value']}'") from error
-            corner = record["where"].split()[0] if record["where"].strip() else ""
+            corner = record["where"].split()[0].rstrip(",") if record["where"].strip() else ""
             entry = found.setdefault(record["row"], {"unit": record["unit"], "netlists": set(), "corners": {}})
             entry["corners"].setdefault(corner, []).append(value)
             entry["netlists"].add(NETLISTS.get(record["netlist"], record["netlist"]))
@@ -91,7 +92,10 @@ def read_status(path):
     spec = report.get("checks", {}).get("spec")
     if spec is None:
         raise ResultsError(f"{path} holds no spec check")
-    return {item["name"]: item["status"] for item in spec.get("items", [])}, report.get("verdict")
+    status = {}
+    for item in spec.get("items", []):
+        status[item["name"]] = "open" if item["status"] == "fail" and item.get("pending") else item["status"]
+    return status, report.get("verdict")
 
 
 # ------------------------------------------------------------------------------
@@ -138,8 +142,11 @@ def table(rows, values, status):
         share = f"{100 * min(margins):.0f}%" if margins else "n/a"
         kind = " (stretch)" if row.get("stretch") else ""
         netlist = ", ".join(sorted(found["netlists"]))
-        if row.get("figure", "").split(".")[0] in CORE_BENCHES:
+        bench = row.get("figure", "").split(".")[0]
+        if bench in CORE_BENCHES:
             netlist = "extracted core"
+        elif bench in LOGIC_BENCHES:
+            netlist = "RTL"
         lines.append(f"| {name}{unit}{samples} | {' | '.join(cells)} | {limit_text(row)} | {netlist} | "
                      f"{share} | {status.get(name, 'not judged')}{kind} |")
     return "\n".join(lines) + "\n"

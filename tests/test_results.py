@@ -49,8 +49,9 @@ def test_table_from_case_run():
     text = results.table(rows, values, status)
     assert verdict == "OPEN"
     assert "| vreg (V) | 1.200 | 1.150 | 1.250 | 1.14 to 1.26 | extracted, schematic | 8% | pass |" in text
-    assert "| vraw_limit (V) | 1.700 | 1.900 | 1.600 | at most 1.95 | extracted core | 3% | pass |" in text
-    assert "| logic_bench | 0 |  |  | at most 0 | schematic | n/a | pass |" in text
+    assert "| vraw_limit (V) | 1.700 | 1.900 | 1.600 | at most 1.95 | extracted core | 3% | open |" in text
+    assert "| logic_bench | 0 |  |  | at most 0 | RTL | n/a | pass |" in text
+    assert "| vraw_limit" in text and "| fail |" not in text
 
 
 def test_whole_circuit_rows_name_the_extracted_core():
