@@ -93,7 +93,7 @@ The table below lists the cases of the second reading and where each stands.
 
 The plan was read again after the first circuit, and whole-circuit runs of that circuit were studied. The table
 below lists those cases, numbered as in the plan's own review, with the fix taken and the rows that cover them.
-Figures of rows come from the clean-clone run of commit d93cc17, and the others from the runs named in the
+Figures of rows come from the clean-clone run of commit dd83abe, and the others from the runs named in the
 failure notes.
 
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
@@ -120,7 +120,7 @@ failure notes.
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 18 | The CPU table assumed 30 s per RF microsecond, and an        | medium    | Table redone at 55 s per RF microsecond. The extracted     | README, run time                      |
 |    | extracted core could push the efficiency search near the     |           | core costs 53 s at -6 dBm and 87 s at +10 dBm (ss_cold),   |                                       |
-|    | 30-minute limit of one run                                   |           | and the efficiency search took 265 s of CPU                |                                       |
+|    | 30-minute limit of one run                                   |           | and the efficiency search took 226 s of CPU                |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
 | 19 | Selecting vreg on the probe shares the pad's 10 pF with      | medium    | Channel 2 is a two-stage buffer on vraw, so the pad's      | probe_vreg_low, probe_vreg_high,      |
 |    | vreg's 20 to 30 pF, which took vreg to 0.93 to 0.96 V at     |           | charge comes from vraw and vreg drives only a gate         | probe_vreg_err, probe_reset           |

@@ -43,7 +43,7 @@ The pictures below were written by layout/snapshot.py (`make layout`) from the G
 
 ## 4. Results
 
-The tables below give each row of the three configurations from `.ci/run` on a clean clone of commit d93cc17 (`signoff run` on signoff/frontend.toml, verdict SIGNOFF OPEN, and on signoff/limiter.toml and signoff/multiplier.toml, both SIGNOFF PASS). They were written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, and RTL marks the controller's bench in Icarus. Rows marked open stand in signoff/pending with their reasons and best figures, as do the model, the OpenROAD flow of the controller, the planted fault on the model and the datasheet, which are not built yet. Three planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator and a missing contact in the limiter's layout), and all three were caught in that run.
+The tables below give each row of the three configurations from `.ci/run` on a clean clone of commit dd83abe (`signoff run` on signoff/frontend.toml, verdict SIGNOFF OPEN, and on signoff/limiter.toml and signoff/multiplier.toml, both SIGNOFF PASS). They were written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, and RTL marks the controller's bench in Icarus. Rows marked open stand in signoff/pending with their reasons and best figures, as do the model, the OpenROAD flow of the controller, the planted fault on the model and the datasheet, which are not built yet. Three planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator and a missing contact in the limiter's layout), and all three were caught in that run.
 
 | Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The tables below give each row of the three configurations from `.ci/run` on a c
 | onset_vreg_low (V) | 1.140 | 1.140 | 1.140 | at least 1.14 | extracted core | 0% | pass |
 | return_loss (dB) | 48.05 |  |  | at least 10 | extracted core | 380% | not judged (stretch) |
 
-The efficiency bench of that run found the threshold at -18.01 dBm available in one trial and confirmed -17.91 dBm, where the extracted core showed 48.1 dB of return loss against the bench antenna, and it took 265 s of CPU. The linestep and onset rows show 0% margin because their figures sit within a few millivolts of the limit (onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound). The whole run took 16.9 minutes of wall time on 8 cores.
+The efficiency bench of that run found the threshold at -18.01 dBm available in one trial and confirmed -17.91 dBm, where the extracted core showed 48.1 dB of return loss against the bench antenna, and it took 226 s of CPU. The linestep and onset rows show 0% margin because their figures sit within a few millivolts of the limit (onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound). The whole run took 15.4 minutes of wall time on 8 cores.
 
 The drawn blocks' own configurations gave the following rows on their extracted netlists.
 
@@ -133,4 +133,4 @@ Run the tests alone with `make test`. `make layout` draws the multiplier and the
 
 ## 7. Whole-circuit run time
 
-One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search, the longest serial run, took 265 s of CPU in the run of section 4, well under the 30 minutes that signoff allows one run.
+One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search, the longest serial run, took 226 s of CPU in the run of section 4, well under the 30 minutes that signoff allows one run.
