@@ -85,7 +85,8 @@ CROSS_BLOCKS    = mult_out limloop limstep regloop regulation linestep loadstep 
 # The rf bench has no forced supply, so ff_hot_low would repeat ff_hot.
 CROSS_WHOLE     = sf_cold sf_hot fs_cold fs_hot ss_low_rc ff_high_rc
 
-# A failed run leaves no table, and the table writer then stops.
+# A failed simulation shows in its table as not measured. A run that leaves
+# no table at all stops the table writer.
 crossings: all
 	rm -rf build/crossings
 	{ for corner in $(CROSSINGS); do for bench in $(CROSS_BLOCKS); do echo $$corner $$bench; done; done; \

@@ -42,20 +42,29 @@ def read_rows(config):
     return rows
 
 
+def distance(value, low, high):
+    """Distance to the nearer bound, negative outside the limits."""
+    inside = []
+    if low is not None:
+        inside.append(value - low)
+    if high is not None:
+        inside.append(high - value)
+    return min(inside)
+
+
 def margin(value, low, high):
     """Distance to the nearer bound, as a share of the window or of a lone bound."""
     if low is not None and high is not None:
-        return min(value - low, high - value) / (high - low)
+        return distance(value, low, high) / (high - low)
     bound = low if low is not None else high
     if bound == 0:
         return None
-    distance = value - low if low is not None else high - value
-    return distance / abs(bound)
+    return distance(value, low, high) / abs(bound)
 
 
 def worst(values, low, high):
-    return min(values, key=lambda value: margin(value, low, high) if margin(value, low, high) is not None
-               else (value - low if low is not None else high - value))
+    # A row's margin is its distance over a fixed window, so both give one order.
+    return min(values, key=lambda value: distance(value, low, high))
 
 
 # ------------------------------------------------------------------------------
