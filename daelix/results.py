@@ -15,7 +15,7 @@ NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "sche
 
 # Benches of the whole circuit, where the drawn blocks are extracted and the
 # other cells stay schematics, which signoff reports as schematic.
-CORE_BENCHES = {"rf", "overdrive", "onset", "overstep", "efficiency", "testmode"}
+CORE_BENCHES = {"rf", "overdrive", "onset", "overstep", "efficiency", "testmode", "onset_wave"}
 LOGIC_BENCHES = {"logic_sim"}
 
 
@@ -27,19 +27,28 @@ class ResultsError(Exception):
 # Rows and their limits
 # ------------------------------------------------------------------------------
 
-def read_rows(config):
-    """Every [[spec]] row of a configuration and the files it includes, in order."""
+def read_entries(config, key):
+    """Every [[key]] entry of a configuration and the files it includes, in order."""
     config = Path(config)
     try:
         data = tomllib.loads(config.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{config}: {error}") from error
-    rows = []
+    entries = []
+    for name in includes(data):
+        entries += read_entries(Path(name), key)
+    entries += data.get(key, [])
+    return entries
+
+
+def includes(data):
     include = data.get("include", [])
-    for name in [include] if isinstance(include, str) else include:
-        rows += read_rows(Path(name))
-    rows += data.get("spec", [])
-    return rows
+    return [include] if isinstance(include, str) else include
+
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    return read_entries(config, "spec")
 
 
 def distance(value, low, high):
@@ -125,6 +134,16 @@ def limit_text(row):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
+def source(row, netlists):
+    """Netlist behind a row's figures, as the tables name it."""
+    bench = row.get("figure", "").split(".")[0]
+    if bench in CORE_BENCHES:
+        return "extracted core"
+    if bench in LOGIC_BENCHES:
+        return "RTL"
+    return ", ".join(sorted(netlists))
+
+
 def table(rows, values, status):
     lines = ["| Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -150,12 +169,7 @@ def table(rows, values, status):
         samples = f", 3 sigma of {row['samples']}" if row.get("samples") else ""
         share = f"{100 * min(margins):.0f}%" if margins else "n/a"
         kind = " (stretch)" if row.get("stretch") else ""
-        netlist = ", ".join(sorted(found["netlists"]))
-        bench = row.get("figure", "").split(".")[0]
-        if bench in CORE_BENCHES:
-            netlist = "extracted core"
-        elif bench in LOGIC_BENCHES:
-            netlist = "RTL"
+        netlist = source(row, found["netlists"])
         lines.append(f"| {name}{unit}{samples} | {' | '.join(cells)} | {limit_text(row)} | {netlist} | "
                      f"{share} | {status.get(name, 'not judged')}{kind} |")
     return "\n".join(lines) + "\n"
