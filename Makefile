@@ -13,7 +13,7 @@ LAYOUTS  = build/layout/multiplier.gds build/layout/limiter.gds
 # xschem wants a writable ~/.xschem, and parallel runs share no undo files
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists rtl layout sizing match typ corners mc crossings test check clean
+.PHONY: all netlists rtl layout sizing match typ corners mc crossings datasheet test check clean
 
 # signoff reads the drawn blocks' GDS, so the build draws them
 all: netlists rtl $(LAYOUTS)
@@ -95,6 +95,30 @@ crossings: all
 	    signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
 	        --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1; true'
 	$(PYTHON) -m daelix.crossings build/crossings --output doc/crossings.rst
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+SIGNOFF_RUN = build/signoff/frontend
+SWEEPS      = $(addprefix build/model/sweep_,$(addsuffix .csv,tt ss_cold ff_hot))
+WAVES       = por_wave onset_wave
+WAVE_RUNS   = $(WAVES:%=build/datasheet/%/spec/values.csv)
+
+# The datasheet reads the last full run and makes one only where none exists.
+# A run whose verdict is FAIL still leaves its figures, and the datasheet
+# shows the missed rows.
+$(SIGNOFF_RUN)/spec/values.csv: | netlists rtl $(LAYOUTS)
+	signoff run signoff/frontend.toml -j $${JOBS:-4} || test -s $@
+
+# waveform runs at tt for the plots of the reset and of RF onset
+build/datasheet/%/spec/values.csv: benches/%.spice benches/datasheet.toml $(NETLISTS) $(LAYOUTS) build/rtl/testmode.vvp
+	signoff sim benches/datasheet.toml $* --corner tt --samples 0 -j 1 --out build/datasheet/$* \
+	    || { rm -f $@; exit 1; }
+
+datasheet: $(SIGNOFF_RUN)/spec/values.csv $(WAVE_RUNS) $(SWEEPS)
+	$(PYTHON) -m daelix.datasheet signoff/frontend.toml --run $(SIGNOFF_RUN) --sweeps build/model \
+	    --wave-config benches/datasheet.toml --waves build/datasheet --output doc/datasheet.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
