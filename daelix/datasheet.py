@@ -186,6 +186,10 @@ def plain(value):
     return f"{value:g}"
 
 
+def dbm(value):
+    return f"{value:+g} dBm"
+
+
 # ------------------------------------------------------------------------------
 # Model sweeps and waveforms
 # ------------------------------------------------------------------------------
@@ -397,6 +401,9 @@ def plot_reset(wave, path, credit, source):
     figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.17)
     axes.plot(rising["vreg"], rising["por_n"], color="tab:blue", label="vreg rising")
     axes.plot(falling["vreg"], falling["por_n"], color="tab:red", linestyle="--", label="vreg falling")
+    # The bench's constant load pulls the empty rail below ground at the end
+    # of the ramp down, which says nothing of the reset.
+    axes.set_xlim(left=0)
     axes.set_xlabel("vreg (V)")
     axes.set_ylabel("por_n (V)")
     axes.set_title(f"Power-on reset transfer at tt ({source})")
@@ -409,8 +416,10 @@ def plot_onset(wave, path, credit, source):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.17)
     time = 1e6 * wave["time"]
-    for name, colour in (("vraw", "tab:orange"), ("vreg", "tab:blue"), ("por_n", "tab:green")):
-        axes.plot(time, wave[name], color=colour, linewidth=0.8, label=name)
+    # por_n follows vreg once released, so it is dashed to leave vreg visible
+    for name, colour, style in (("vraw", "tab:orange", "-"), ("vreg", "tab:blue", "-"),
+                                ("por_n", "tab:green", "--")):
+        axes.plot(time, wave[name], color=colour, linestyle=style, linewidth=0.9, label=name)
     axes.set_xlabel("time from RF onset (us)")
     axes.set_ylabel("voltage (V)")
     axes.set_title(f"RF onset at tt ({source})")
@@ -434,6 +443,14 @@ def row_table(run, names):
         lines.append(f"| {name} | {row.get('about', name)} | {results.limit_text(row)} | {worst} | "
                      f"{row.get('unit', '')} | {where} | {run.source(name)} | {run.status(name)} |")
     return "\n".join(lines)
+
+
+def model_times(run):
+    if not (run.has_figure("startup_rail") or run.has_figure("startup_release")):
+        return "The specification's start-up times are judged on the model, whose rows have no figure yet " \
+               "(section 10)."
+    return (f"The specification's start-up times are judged on the model, where the time to the rail reads "
+            f"{run.quote('startup_rail')} and the time to release {run.quote('startup_release')}.")
 
 
 def figure_line(number_, image, caption):
@@ -539,7 +556,7 @@ def write(inputs, output):
                 f"turns the antenna's power into a raw rail (vraw) on the die's storage capacitor, and a "
                 f"shunt limiter keeps vraw at or below {facts['vraw_max']} V. A series regulator makes the "
                 f"tag's rail (vreg) of {facts['vreg_low']} to {facts['vreg_high']} V at {facts['iload']} uA "
-                f"from {plain(pav)} dBm available, and a power-on reset holds the tag's logic (por_n) until "
+                f"from {dbm(pav)} available, and a power-on reset holds the tag's logic (por_n) until "
                 f"vreg is valid. With the RF off, a wafer tester forces vraw, unlocks test mode through a "
                 f"serial sequence on two pins, reads vraw, vreg or ground on a probe pad and switches a test "
                 f"load onto vreg.\n")
@@ -570,7 +587,7 @@ def write(inputs, output):
     text.append("\n".join(corners) + "\n")
     text.append(f"The bench antenna is a Thevenin source behind a series resistor and an inductor of Q "
                 f"{plain(inputs.antenna['ant_q'])}. It is conjugate-matched to the extracted core at the "
-                f"typical corner at {plain(inputs.antenna['ant_pmin_dbm'])} dBm available and held fixed "
+                f"typical corner at {dbm(inputs.antenna['ant_pmin_dbm'])} available and held fixed "
                 f"over the corners. The tag's load on vreg is {facts['iload']} uA.\n")
 
     # electrical characteristics
@@ -594,10 +611,10 @@ def write(inputs, output):
     text.append("## 5 Typical characteristics\n")
     text.append(f"The rails and the efficiency against available power come from the model, fitted at each "
                 f"corner by `make model`. The table below gives the lowest available power that holds vreg "
-                f"at {plain(vreg['min'])} V, the rails and the efficiency at {plain(pav)} dBm and the "
+                f"at {plain(vreg['min'])} V, the rails and the efficiency at {dbm(pav)} and the "
                 f"peak efficiency of each corner's sweep.\n")
-    model = [f"| Corner | Lowest power for {plain(vreg['min'])} V (dBm) | vraw at {plain(pav)} dBm (V) | "
-             f"vreg at {plain(pav)} dBm (V) | Efficiency at {plain(pav)} dBm (%) | Peak efficiency (%) | "
+    model = [f"| Corner | Lowest power for {plain(vreg['min'])} V (dBm) | vraw at {dbm(pav)} (V) | "
+             f"vreg at {dbm(pav)} (V) | Efficiency at {dbm(pav)} (%) | Peak efficiency (%) | "
              f"Peak at (dBm) |", "|---|---|---|---|---|---|---|"]
     for corner, sweep in inputs.sweeps.items():
         power = sweep["pav_dbm"]
@@ -644,14 +661,12 @@ def write(inputs, output):
                             f"--samples 0`, {args.waves}/por_wave). In this run the reset is released at "
                             f"{reset.value('wave_release')} and asserted again at "
                             f"{reset.value('wave_reassertion')}.") + "\n")
-    text.append(f"From RF onset at {plain(pav)} dBm with {facts['iload']} uA on vreg, every node starts "
-                f"empty and the reset is asserted. After release vreg stays within "
-                f"{run.span('onset_vreg_low')} and {run.span('onset_vreg_high')} over the corners on the "
-                f"extracted core. The specification's start-up times are judged on the model, where the "
-                f"rail's row reads {run.quote('startup_rail')} and the release's row "
-                f"{run.quote('startup_release')}.\n")
+    text.append(f"From RF onset at {dbm(pav)} with {facts['iload']} uA on vreg, every node starts "
+                f"empty and the reset is asserted. Once vreg has reached {plain(run.row('onset_vreg_low')['min'])} "
+                f"V it stays between {run.value('onset_vreg_low')} and {run.value('onset_vreg_high')} at the "
+                f"worst corners of the extracted core. {model_times(run)}\n")
     text.append(figure_line(4, "datasheet_onset.png",
-                            f"vraw, vreg and por_n from RF onset at {plain(pav)} dBm and {facts['iload']} uA at "
+                            f"vraw, vreg and por_n from RF onset at {dbm(pav)} and {facts['iload']} uA at "
                             f"tt, {sources['onset']} (`signoff sim {args.wave_config} onset_wave --corner tt "
                             f"--samples 0`, {args.waves}/onset_wave). In this run vreg reaches "
                             f"{plain(onset_row['min'])} V after {onset.value('wave_rail_time')} and the reset "
@@ -666,11 +681,11 @@ def write(inputs, output):
                 f"its current range and {run.span('clamp_high_current')} at the high end over the corners "
                 f"(clamp_low_current and clamp_high_current in section 4.2), and draws at most "
                 f"{run.quote('limiter_tester_current')} when the tester forces the raw rail. From RF onset at "
-                f"{plain(run.row('vraw_limit')['at']['pav_dbm'])} dBm the raw rail peaks at "
+                f"{dbm(run.row('vraw_limit')['at']['pav_dbm'])} the raw rail peaks at "
                 f"{run.quote('vraw_limit')}, the rf pad at {run.quote('rf_peak')} and the largest voltage "
                 f"across a multiplier device at {run.quote('device_stress')}.\n")
-    text.append(f"A step of available power while the tag runs is the hardest case. After the step from "
-                f"{plain(pav)} dBm the raw rail peaks at {run.quote('vraw_step_limit')}, and the limiter "
+    text.append(f"A step of available power while the tag runs sets the limiter's hardest case. After the "
+                f"step from {dbm(pav)} the raw rail peaks at {run.quote('vraw_step_limit')}, and the limiter "
                 f"alone on the storage capacitor peaks at {run.quote('limstep_peak')} after a current step. "
                 f"Device stress after the step reaches {run.quote('step_device_stress')}.\n")
 
@@ -691,7 +706,7 @@ def write(inputs, output):
     text.append("\n".join(channels) + "\n")
     text.append(f"Into the tester's load the probe reads the raw rail within {run.quote('probe_accuracy')} and "
                 f"vreg within {run.quote('probe_vreg_err')}. The vreg channel is buffered from vraw, so vreg "
-                f"stays within {run.span('probe_vreg_low')} and {run.span('probe_vreg_high')} while it is read "
+                f"stays between {run.value('probe_vreg_low')} and {run.value('probe_vreg_high')} while it is read "
                 f"and por_n stays at or above {run.quote('probe_reset')}. The test load draws "
                 f"{run.span('test_load_on')} when on, and {run.quote('test_load_off')} when off again. Over "
                 f"mismatch the load reads {run.span('test_load_mismatch')} at 3 sigma.\n")
