@@ -187,6 +187,27 @@ def test_slowest_liberty_is_lowest_slow_supply(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Waveform decks
+# ------------------------------------------------------------------------------
+
+def deck_lines(path):
+    """Statements of a deck after its title line, without comments or wrdata."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return [line.strip() for line in lines
+            if line.strip() and not line.lstrip().startswith("*") and not line.strip().startswith("wrdata")]
+
+
+@pytest.mark.parametrize("bench, wave", [("por", "por_wave"), ("onset", "onset_wave")])
+def test_wave_deck_runs_the_circuit_of_its_bench(bench, wave):
+    ours = deck_lines(ROOT / "benches" / f"{wave}.spice")
+    theirs = deck_lines(ROOT / "benches" / f"{bench}.spice")
+    netlist = ours[:ours.index(".control")]
+    assert netlist == theirs[:theirs.index(".control")]
+    if bench == "onset":
+        assert ours == theirs
+
+
+# ------------------------------------------------------------------------------
 # Whole datasheet
 # ------------------------------------------------------------------------------
 
