@@ -5,12 +5,16 @@
 import argparse
 import csv
 import os
-import tomllib
 import re
 import sys
+import tomllib
 from pathlib import Path
 
+import matplotlib
 import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 from daelix import results
 from daelix.crossings import CrossingError, read_table
@@ -347,9 +351,6 @@ def corner_text(corner, key):
 # ------------------------------------------------------------------------------
 
 def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     plt.rcdefaults()
     plt.rcParams.update({"font.family": "DejaVu Sans", "font.size": 8, "axes.titlesize": 9,
                          "lines.linewidth": 1.2, "figure.dpi": 100, "savefig.dpi": 100,
@@ -489,6 +490,7 @@ class Inputs:
             values = read_values(folder / "spec" / "values.csv")
             self.wave_runs[plot] = Run(wave_rows, table, values)
             self.waves[plot] = read_wave(find_wave(folder, bench), names)
+        split_transfer(self.waves["reset"])
 
         self.antenna = read_params(args.antenna)
         self.ports = read_ports(args.top, "frontend")
@@ -529,19 +531,25 @@ def write(inputs, output):
              "vreg_low": plain(vreg["min"]), "vreg_high": plain(vreg["max"]),
              "iload": plain(round(iload * 1e6, 6)), "vref": plain(vrefs.pop())}
 
-    # plots
+    sources = {plot: wave_source(inputs.wave_runs[plot], bench) for plot, (bench, _) in WAVE_BENCHES.items()}
+    text = document(inputs, facts, sources, pav)
+
+    # plots, once the text has found every figure
     sweep_names = ", ".join(f"sweep_{corner}.csv" for corner in CORNERS)
     model_credit = f"model (make model): {args.sweeps}/{sweep_names}"
     plot_rails(inputs.sweeps, folder / "datasheet_rails.png", model_credit)
     plot_efficiency(inputs.sweeps, folder / "datasheet_efficiency.png", model_credit)
-    credits, sources = {}, {}
-    for plot, (bench, _) in WAVE_BENCHES.items():
-        sources[plot] = wave_source(inputs.wave_runs[plot], bench)
-        credits[plot] = (f"{sources[plot]} at tt: signoff sim {args.wave_config} {bench} --corner tt "
-                         f"--samples 0 ({args.waves}/{bench})")
+    credits = {plot: f"{sources[plot]} at tt: signoff sim {args.wave_config} {bench} --corner tt --samples 0 "
+                     f"({args.waves}/{bench})" for plot, (bench, _) in WAVE_BENCHES.items()}
     plot_reset(inputs.waves["reset"], folder / "datasheet_reset.png", credits["reset"], sources["reset"])
     plot_onset(inputs.waves["onset"], folder / "datasheet_onset.png", credits["onset"], sources["onset"])
 
+    output.write_text(text)
+
+
+def document(inputs, facts, sources, pav):
+    args, run = inputs.args, inputs.run
+    vreg = run.row("vreg")
     text = []
     text.append("# daelix-rectifier datasheet\n")
     text.append(f"Written by `make datasheet` (`python3 -m daelix.datasheet`) from the sign-off run "
@@ -732,8 +740,7 @@ def write(inputs, output):
     pending = ["| Item | Best figure or state |", "|---|---|"]
     pending += [f"| {key} | {reason} |" for key, reason in inputs.pending]
     text.append("\n".join(pending) + "\n")
-
-    output.write_text("\n".join(text))
+    return "\n".join(text)
 
 
 # ------------------------------------------------------------------------------
