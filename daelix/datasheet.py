@@ -391,7 +391,7 @@ def plot_efficiency(sweeps, path, credit):
     axes.set_xlabel("available power (dBm)")
     axes.set_ylabel("efficiency (%)")
     axes.set_title("Output power over available power (model)")
-    axes.legend(loc="upper left", fontsize=7)
+    axes.legend(loc="upper right", fontsize=7)
     save(plt, figure, path, credit)
 
 
