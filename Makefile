@@ -102,8 +102,6 @@ crossings: all
 
 SIGNOFF_RUN = build/signoff/frontend
 SWEEPS      = $(addprefix build/model/sweep_,$(addsuffix .csv,tt ss_cold ff_hot))
-WAVES       = por_wave onset_wave
-WAVE_RUNS   = $(WAVES:%=build/datasheet/%/spec/values.csv)
 
 # The datasheet reads the last full run and makes one only where none exists.
 # A run whose verdict is FAIL still leaves its figures, and the datasheet
@@ -111,14 +109,9 @@ WAVE_RUNS   = $(WAVES:%=build/datasheet/%/spec/values.csv)
 $(SIGNOFF_RUN)/spec/values.csv: | netlists rtl $(LAYOUTS)
 	signoff run signoff/frontend.toml -j $${JOBS:-4} || test -s $@
 
-# waveform runs at tt for the plots of the reset and of RF onset
-build/datasheet/%/spec/values.csv: benches/%.spice benches/datasheet.toml $(NETLISTS) $(LAYOUTS) build/rtl/testmode.vvp
-	signoff sim benches/datasheet.toml $* --corner tt --samples 0 -j 1 --out build/datasheet/$* \
-	    || { rm -f $@; exit 1; }
-
-datasheet: $(SIGNOFF_RUN)/spec/values.csv $(WAVE_RUNS) $(SWEEPS)
+datasheet: $(SIGNOFF_RUN)/spec/values.csv $(SWEEPS)
 	$(PYTHON) -m daelix.datasheet signoff/frontend.toml --run $(SIGNOFF_RUN) --sweeps build/model \
-	    --wave-config benches/datasheet.toml --waves build/datasheet --output doc/datasheet.md
+	    --output doc/datasheet.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -97,6 +97,9 @@ echo "vreg_min = $&onset_vreg_min"
 echo "t_rail_us = $&t_rail_us"
 echo "t_por_us = $&t_por_us"
 echo "vraw_max = $&onset_vraw_max"
+
+* waveforms for the datasheet
+wrdata onset.txt v(vraw) v(vreg) v(por_n)
 .endc
 
 .end

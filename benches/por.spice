@@ -32,8 +32,12 @@ cpor   por_n 0    5f
 
 .control
 set num_threads=1
-save vreg por_n
+save vraw vreg por_n
 tran 1u 2.2m uic
+
+* transfer for the datasheet
+wrdata por.txt v(vraw) v(vreg) v(por_n)
+
 meas tran vup find v(vreg) when v(por_n)=0.5 rise=1
 meas tran vdown find v(vreg) when v(por_n)=0.5 fall=1
 let vrise = vup

@@ -21,8 +21,9 @@ from daelix.crossings import CrossingError, read_table
 
 CORNERS = results.CORNERS
 SWEEP_COLUMNS = ["pav_dbm", "vraw_v", "vreg_v", "idc_ua", "efficiency_pct"]
-WAVE_BENCHES = {"reset": ("por_wave", ["vraw", "vreg", "por_n"]),
-                "onset": ("onset_wave", ["vraw", "vreg", "por_n"])}
+WAVE_BENCHES = {"reset": ("por", "por_release", ["vrise", "vfall"]),
+                "onset": ("onset", "onset_vreg_high", ["t_rail_us", "t_por_us"])}
+WAVE_NAMES = ["vraw", "vreg", "por_n"]
 LAYOUTS = ["multiplier", "limiter"]
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
@@ -249,11 +250,29 @@ def read_wave(path, names):
 
 
 def find_wave(folder, bench):
-    """The one waveform file that a run of BENCH at tt left in its folder."""
-    found = sorted((Path(folder) / "spec" / bench).glob(f"tt*/{bench}.txt"))
+    """The waveform file that the run of BENCH at tt left, mismatch samples aside."""
+    found = [path for path in sorted((Path(folder) / "spec" / bench).glob(f"tt*/{bench}.txt"))
+             if "_sample_" not in path.parent.name]
     if len(found) != 1:
         raise DatasheetError(f"{folder}: expected one {bench}.txt at tt, found {len(found)}")
     return found[0]
+
+
+def read_printed(folder, names):
+    """Figures that a run printed into its log, as name = number."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    printed = {}
+    for match in re.finditer(r"^(\w+) = (\S+)\s*$", path.read_text(), re.MULTILINE):
+        try:
+            printed[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+    return {name: printed[name] for name in names}
 
 
 # ------------------------------------------------------------------------------
@@ -482,14 +501,11 @@ class Inputs:
         if len(grids) != 1:
             raise DatasheetError(f"{args.sweeps}: the corners' sweeps use different powers")
 
-        wave_rows = results.read_rows(args.wave_config)
-        self.waves, self.wave_runs = {}, {}
-        for plot, (bench, names) in WAVE_BENCHES.items():
-            folder = Path(args.waves) / bench
-            table = read_run_table(folder / "spec" / "table.md")
-            values = read_values(folder / "spec" / "values.csv")
-            self.wave_runs[plot] = Run(wave_rows, table, values)
-            self.waves[plot] = read_wave(find_wave(folder, bench), names)
+        self.waves, self.printed = {}, {}
+        for plot, (bench, _, names) in WAVE_BENCHES.items():
+            path = find_wave(args.run, bench)
+            self.waves[plot] = read_wave(path, WAVE_NAMES)
+            self.printed[plot] = read_printed(path.parent, names)
         split_transfer(self.waves["reset"])
 
         self.antenna = read_params(args.antenna)
@@ -501,15 +517,6 @@ class Inputs:
         for cell in LAYOUTS:
             if not (Path(args.output).parent / f"{cell}_layout.png").is_file():
                 raise DatasheetError(f"{cell}_layout.png is missing beside the datasheet (make layout)")
-
-
-def wave_source(run, bench):
-    names = set()
-    for found in run.values.values():
-        names |= found["netlists"]
-    if not names:
-        raise DatasheetError(f"the {bench} run reported no netlist")
-    return results.source({"figure": f"{bench}.wave"}, names)
 
 
 def write(inputs, output):
@@ -531,7 +538,7 @@ def write(inputs, output):
              "vreg_low": plain(vreg["min"]), "vreg_high": plain(vreg["max"]),
              "iload": plain(round(iload * 1e6, 6)), "vref": plain(vrefs.pop())}
 
-    sources = {plot: wave_source(inputs.wave_runs[plot], bench) for plot, (bench, _) in WAVE_BENCHES.items()}
+    sources = {plot: run.source(row) for plot, (_, row, _) in WAVE_BENCHES.items()}
     text = document(inputs, facts, sources, pav)
 
     # plots, once the text has found every figure
@@ -539,8 +546,8 @@ def write(inputs, output):
     model_credit = f"model (make model): {args.sweeps}/{sweep_names}"
     plot_rails(inputs.sweeps, folder / "datasheet_rails.png", model_credit)
     plot_efficiency(inputs.sweeps, folder / "datasheet_efficiency.png", model_credit)
-    credits = {plot: f"{sources[plot]} at tt: signoff sim {args.wave_config} {bench} --corner tt --samples 0 "
-                     f"({args.waves}/{bench})" for plot, (bench, _) in WAVE_BENCHES.items()}
+    credits = {plot: f"{sources[plot]} at tt: bench {bench} of signoff run {args.config} ({args.run})"
+               for plot, (bench, _, _) in WAVE_BENCHES.items()}
     plot_reset(inputs.waves["reset"], folder / "datasheet_reset.png", credits["reset"], sources["reset"])
     plot_onset(inputs.waves["onset"], folder / "datasheet_onset.png", credits["onset"], sources["onset"])
 
@@ -554,7 +561,7 @@ def document(inputs, facts, sources, pav):
     text.append("# daelix-rectifier datasheet\n")
     text.append(f"Written by `make datasheet` (`python3 -m daelix.datasheet`) from the sign-off run "
                 f"`signoff run {args.config}` in {args.run}, the model's sweeps in {args.sweeps} "
-                f"(`make model`) and the waveform runs of {args.wave_config} in {args.waves}. "
+                f"(`make model`), and the waveforms that its por and onset benches wrote at tt. "
                 f"Edit the generator, not this file.\n")
 
     # description
@@ -649,7 +656,7 @@ def document(inputs, facts, sources, pav):
                             f"({args.sweeps}/sweep_CORNER.csv, `make model`).") + "\n")
 
     # start-up and reset
-    reset, onset = inputs.wave_runs["reset"], inputs.wave_runs["onset"]
+    reset, onset = inputs.printed["reset"], inputs.printed["onset"]
     onset_row = run.row("onset_vreg_low")
     text.append("## 6 Start-up and power-on reset\n")
     text.append("The regulator's divider is fixed, so the regulator regulates while the reset is still "
@@ -665,20 +672,18 @@ def document(inputs, facts, sources, pav):
                 f"{run.span('startup_regulator')} and overshoots to at most {run.quote('vreg_overshoot')}.\n")
     text.append(figure_line(3, "datasheet_reset.png",
                             f"por_n against vreg as the raw rail is ramped up and back down at tt, "
-                            f"{sources['reset']} (`signoff sim {args.wave_config} por_wave --corner tt "
-                            f"--samples 0`, {args.waves}/por_wave). In this run the reset is released at "
-                            f"{reset.value('wave_release')} and asserted again at "
-                            f"{reset.value('wave_reassertion')}.") + "\n")
+                            f"{sources['reset']} (bench por of the sign-off run). In this run the reset is "
+                            f"released at {number(reset['vrise'])} V and asserted again at "
+                            f"{number(reset['vfall'])} V.") + "\n")
     text.append(f"From RF onset at {dbm(pav)} with {facts['iload']} uA on vreg, every node starts "
                 f"empty and the reset is asserted. Once vreg has reached {plain(run.row('onset_vreg_low')['min'])} "
                 f"V it stays between {run.value('onset_vreg_low')} and {run.value('onset_vreg_high')} at the "
                 f"worst corners of the extracted core. {model_times(run)}\n")
     text.append(figure_line(4, "datasheet_onset.png",
                             f"vraw, vreg and por_n from RF onset at {dbm(pav)} and {facts['iload']} uA at "
-                            f"tt, {sources['onset']} (`signoff sim {args.wave_config} onset_wave --corner tt "
-                            f"--samples 0`, {args.waves}/onset_wave). In this run vreg reaches "
-                            f"{plain(onset_row['min'])} V after {onset.value('wave_rail_time')} and the reset "
-                            f"is released after {onset.value('wave_release_time')}.") + "\n")
+                            f"tt, {sources['onset']} (bench onset of the sign-off run). In this run vreg "
+                            f"reaches {plain(onset_row['min'])} V after {number(onset['t_rail_us'])} us and the "
+                            f"reset is released after {number(onset['t_por_us'])} us.") + "\n")
 
     # limiter
     text.append("## 7 Limiter and overdrive\n")
@@ -753,8 +758,6 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/frontend", help="the run's folder")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--sweeps", default="build/model", help="folder of sweep_CORNER.csv")
-    parser.add_argument("--wave-config", default="benches/datasheet.toml")
-    parser.add_argument("--waves", default="build/datasheet", help="folder of the waveform runs")
     parser.add_argument("--antenna", default="benches/antenna.spice")
     parser.add_argument("--top", default="spice/frontend.spice")
     parser.add_argument("--controller", default="rtl/testmode.sv")

@@ -15,7 +15,7 @@ NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "sche
 
 # Benches of the whole circuit, where the drawn blocks are extracted and the
 # other cells stay schematics, which signoff reports as schematic.
-CORE_BENCHES = {"rf", "overdrive", "onset", "overstep", "efficiency", "testmode", "onset_wave"}
+CORE_BENCHES = {"rf", "overdrive", "onset", "overstep", "efficiency", "testmode"}
 LOGIC_BENCHES = {"logic_sim"}
 
 

@@ -13,7 +13,7 @@ from daelix import datasheet, results
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
 SWEEPS = CASES / "sample_sweeps"
-WAVES = CASES / "waves"
+RUN = CASES / "run"
 
 
 # ------------------------------------------------------------------------------
@@ -112,7 +112,7 @@ def test_missing_sweep_fails(tmp_path):
 
 
 def test_wave_read_right():
-    wave = datasheet.read_wave(WAVES / "por_wave/spec/por_wave/tt/por_wave.txt", ["vraw", "vreg", "por_n"])
+    wave = datasheet.read_wave(RUN / "spec/por/tt/por.txt", datasheet.WAVE_NAMES)
     assert wave["time"][1] == pytest.approx(1e-4)
     assert wave["vraw"][20] == pytest.approx(1.6) and wave["vreg"][20] == pytest.approx(1.2)
     assert wave["por_n"][13] == 0 and wave["por_n"][14] == pytest.approx(1.07)
@@ -131,10 +131,18 @@ def test_garbled_wave_fails(tmp_path, text):
 
 
 def test_wave_found_once_at_tt():
-    path = datasheet.find_wave(WAVES / "onset_wave", "onset_wave")
+    path = datasheet.find_wave(RUN, "onset")
     assert path.parent.name == "tt_iload_3e-06_pav_dbm_-6.0"
+    assert datasheet.find_wave(RUN, "por").parent.name == "tt"
     with pytest.raises(datasheet.DatasheetError, match="found 0"):
-        datasheet.find_wave(WAVES / "onset_wave", "por_wave")
+        datasheet.find_wave(RUN, "overdrive")
+
+
+def test_printed_figures_read_from_the_log():
+    printed = datasheet.read_printed(RUN / "spec/onset/tt_iload_3e-06_pav_dbm_-6.0", ["t_rail_us", "t_por_us"])
+    assert printed == {"t_rail_us": pytest.approx(2.324), "t_por_us": pytest.approx(2.188)}
+    with pytest.raises(datasheet.DatasheetError, match="prints no t_settle"):
+        datasheet.read_printed(RUN / "spec/onset/tt_iload_3e-06_pav_dbm_-6.0", ["t_settle"])
 
 
 # ------------------------------------------------------------------------------
@@ -157,7 +165,7 @@ def test_at_power_outside_sweep_fails():
 
 
 def test_transfer_split_at_raw_rail_peak():
-    wave = datasheet.read_wave(WAVES / "por_wave/spec/por_wave/tt/por_wave.txt", ["vraw", "vreg", "por_n"])
+    wave = datasheet.read_wave(RUN / "spec/por/tt/por.txt", datasheet.WAVE_NAMES)
     rising, falling = datasheet.split_transfer(wave)
     assert rising["vraw"][-1] == pytest.approx(1.6) and falling["vraw"][0] == pytest.approx(1.6)
     assert np.all(np.diff(rising["vraw"]) > 0) and np.all(np.diff(falling["vraw"]) < 0)
@@ -190,21 +198,10 @@ def test_slowest_liberty_is_lowest_slow_supply(tmp_path):
 # Waveform decks
 # ------------------------------------------------------------------------------
 
-def deck_lines(path):
-    """Statements of a deck after its title line, without comments or wrdata."""
-    lines = Path(path).read_text().splitlines()[1:]
-    return [line.strip() for line in lines
-            if line.strip() and not line.lstrip().startswith("*") and not line.strip().startswith("wrdata")]
-
-
-@pytest.mark.parametrize("bench, wave", [("por", "por_wave"), ("onset", "onset_wave")])
-def test_wave_deck_runs_the_circuit_of_its_bench(bench, wave):
-    ours = deck_lines(ROOT / "benches" / f"{wave}.spice")
-    theirs = deck_lines(ROOT / "benches" / f"{bench}.spice")
-    netlist = ours[:ours.index(".control")]
-    assert netlist == theirs[:theirs.index(".control")]
-    if bench == "onset":
-        assert ours == theirs
+@pytest.mark.parametrize("bench", ["por", "onset"])
+def test_bench_writes_its_waveform(bench):
+    deck = (ROOT / "benches" / f"{bench}.spice").read_text()
+    assert f"wrdata {bench}.txt v(vraw) v(vreg) v(por_n)" in deck
 
 
 # ------------------------------------------------------------------------------
@@ -225,7 +222,7 @@ def sample_run(folder):
         value = row["min"] if "min" in row else row["max"]
         table.append(f"| {row['about']} | limit | {value} | {unit} | tt | {value} | {value} | met on the schematic |")
         values.append(f"{row['name']},tt,{value},{unit},schematic")
-    (folder / "spec").mkdir(parents=True)
+    shutil.copytree(RUN, folder)
     (folder / "spec" / "table.md").write_text("\n".join(table) + "\n")
     (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
 
@@ -239,8 +236,7 @@ def generate(tmp_path, name, **changes):
     doc.mkdir()
     for cell in datasheet.LAYOUTS:
         shutil.copy(ROOT / "doc" / f"{cell}_layout.png", doc)
-    arguments = {"--run": run, "--sweeps": SWEEPS, "--waves": WAVES, "--pdk-root": pdk,
-                 "--pending": ROOT / "signoff" / "pending", "--wave-config": ROOT / "benches" / "datasheet.toml",
+    arguments = {"--run": run, "--sweeps": SWEEPS, "--pdk-root": pdk, "--pending": ROOT / "signoff" / "pending",
                  "--antenna": ROOT / "benches" / "antenna.spice", "--top": ROOT / "spice" / "frontend.spice",
                  "--controller": ROOT / "rtl" / "testmode.sv", "--output": doc / "datasheet.md"}
     arguments.update(changes)

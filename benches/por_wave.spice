@@ -1,48 +1,0 @@
-por_wave: reset transfer on a slow raw-rail ramp, written for the datasheet
-* ==============================================================================
-* por_wave.spice : reset transfer waveform for the datasheet
-* ==============================================================================
-
-* The circuit and the ramp are those of the por bench, so the plot shows the
-* levels that its rows judge.
-
-.include ../spice/supply.spice
-
-.include leakage.spice
-
-.param iload=3e-6 tramp=1m
-
-* raw rail ramped up to the corner's level and back
-vsrc   src   0    pwl(0 0 {tramp} {vdd} {1.2*tramp} {vdd} {2.2*tramp} 0)
-rsrc   src   vraw 1
-cw_vraw vraw 0    20p
-
-* reference and its valid flag
-vrefs  refs  0    {vref}
-rref   refs  vref 10k
-rok    vraw  vref_ok 10k
-
-xsup   vraw vreg vref vref_ok ib_load por_h por_n 0 supply
-
-* test-load current sink stand-in
-xload  ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* tag load and the logic's leakage
-cload  vreg  0    10p
-iload  vreg  0    {iload}
-xleak  vreg  0    leakage
-cpor   por_n 0    5f
-
-.control
-set num_threads=1
-save vraw vreg por_n
-tran 1u 2.2m uic
-wrdata por_wave.txt v(vraw) v(vreg) v(por_n)
-meas tran vup find v(vreg) when v(por_n)=0.5 rise=1
-meas tran vdown find v(vreg) when v(por_n)=0.5 fall=1
-let vrise = vup
-let vfall = vdown
-echo "vrise = $&vrise"
-echo "vfall = $&vfall"
-.endc
-.end
