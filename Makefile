@@ -13,7 +13,7 @@ LAYOUTS  = build/layout/multiplier.gds build/layout/limiter.gds
 # xschem wants a writable ~/.xschem, and parallel runs share no undo files
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists rtl layout sizing match typ corners mc crossings test check clean
+.PHONY: all netlists rtl testmode layout sizing match typ corners mc crossings test check clean
 
 # signoff reads the drawn blocks' GDS, so the build draws them
 all: netlists rtl $(LAYOUTS)
@@ -128,3 +128,10 @@ build/rtl/testmode.vvp: tb/testmode_cosim.sv rtl/testmode.sv
 build/rtl/testmode_tb.vvp: tb/testmode_tb.sv rtl/testmode.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# vvp exits 0 whatever the bench finds, so its figures are checked here
+testmode: build/rtl/testmode_tb.vvp
+	vvp -n $< | tee build/rtl/testmode_tb.log
+	grep -q '^failures = 0$$' build/rtl/testmode_tb.log
+	grep -q '^x_outputs = 0$$' build/rtl/testmode_tb.log
+	sh flow/run.sh
