@@ -728,6 +728,14 @@ def document(inputs, facts, sources, pav):
                 f"transistor benches it runs as RTL in a co-simulation. Its self-checking bench reports "
                 f"{run.value('logic_bench')} failed checks and {run.value('logic_reset')} unknown outputs "
                 f"after reset in Icarus.\n")
+    text.append(f"The controller is placed and routed by the stock OpenROAD flow on sky130hd (flow/run.sh, "
+                f"`make testmode`) and timed on the routed design at {liberty_name} and the fastest "
+                f"low-voltage Liberty with a 5% derate. The 1 us period of test_clk leaves a worst setup slack "
+                f"of {run.value('logic_setup_slack')}, the worst hold slack is {run.value('logic_hold_slack')}, "
+                f"and the routed design has {run.value('logic_route')} routing and antenna violations. The kit "
+                f"has no Liberty of sky130_fd_sc_hd below {plain(liberty_volts)} V, so the range of vreg is not "
+                f"timed. The setup slack at {plain(liberty_volts)} V is the margin that must cover the slower "
+                f"cells at {facts['vreg_low']} V.\n")
 
     # layout
     text.append("## 9 Layout\n")
