@@ -17,6 +17,8 @@ NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "sche
 # other cells stay schematics, which signoff reports as schematic.
 CORE_BENCHES = {"rf", "overdrive", "onset", "overstep", "efficiency", "testmode"}
 LOGIC_BENCHES = {"logic_sim"}
+FLOW_BENCHES = {"logic_flow"}
+MODEL_BENCHES = {"model": "model", "agreement": "model against extracted core"}
 
 
 class ResultsError(Exception):
@@ -141,6 +143,10 @@ def source(row, netlists):
         return "extracted core"
     if bench in LOGIC_BENCHES:
         return "RTL"
+    if bench in FLOW_BENCHES:
+        return "routed layout"
+    if bench in MODEL_BENCHES:
+        return MODEL_BENCHES[bench]
     return ", ".join(sorted(netlists))
 
 

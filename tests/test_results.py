@@ -85,3 +85,9 @@ def test_report_without_spec_fails(tmp_path):
 
 def test_main_fails_without_run(tmp_path):
     assert results.main([str(CASES / "config.toml"), "--run", str(tmp_path)]) == 1
+
+
+def test_model_and_flow_rows_name_their_source():
+    assert results.source({"figure": "model.t_rail_us"}, {"schematic"}) == "model"
+    assert results.source({"figure": "agreement.vraw_err_pct"}, {"extracted"}) == "model against extracted core"
+    assert results.source({"figure": "logic_flow.violations"}, {"schematic"}) == "routed layout"
