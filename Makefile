@@ -9,14 +9,17 @@ NETLISTS = $(CELLS:%=build/cells/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  = build/layout/multiplier.gds build/layout/limiter.gds
+MODELS   = multiplier limiter regulator por
+OSDI     = $(MODELS:%=build/model/%.osdi)
+CORNERS  = tt ss_cold ff_hot
 
 # xschem wants a writable ~/.xschem, and parallel runs share no undo files
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists rtl layout sizing match typ corners mc crossings test check clean
+.PHONY: all netlists rtl osdi layout sizing match typ corners mc crossings model test check clean
 
 # signoff reads the drawn blocks' GDS, so the build draws them
-all: netlists rtl $(LAYOUTS)
+all: netlists rtl osdi $(LAYOUTS)
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -29,6 +32,16 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+osdi: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || (cat build/model/$*.log; exit 1)
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -75,6 +88,17 @@ corners: all
 
 mc: all
 	for bench in por regulation limloop testload; do signoff sim signoff/frontend.toml $$bench --corner tt --samples 30 || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Model sweeps, run outside CI
+# ------------------------------------------------------------------------------
+
+# Each corner fits the model and writes build/model/sweep_CORNER.csv.
+model: all
+	rm -f build/model/sweep_*.csv
+	signoff sim benches/sweep.toml sweep --corner $(shell echo $(CORNERS) | tr ' ' ',') \
+	    -j $${JOBS:-2} --out build/model/sweep_runs
+	@for corner in $(CORNERS); do test -s build/model/sweep_$$corner.csv || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Crossings, run by hand outside CI
