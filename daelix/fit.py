@@ -95,21 +95,30 @@ def osdi_lines():
     return lines
 
 
-def run(folder, name, text, columns, stop=None):
-    """Run one deck that writes name.txt, and return its sweep and columns."""
+def simulate(folder, name, text):
+    """Run name.spice in folder with the model loaded, and return its log."""
     folder = Path(folder)
     deck = folder / f"{name}.spice"
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT + "\n".join(osdi_lines()) + "\n")
 
     # A waveform left from an earlier run would pass for this one.
-    output = folder / f"{name}.txt"
-    output.unlink(missing_ok=True)
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
-    if status != 0 or not output.exists():
-        raise FitError(f"ngspice failed on {deck} (exit {status}), see {name}.log")
+    if status != 0:
+        raise FitError(f"ngspice failed on {deck} (exit {status}), see {log.name}")
+    return log
+
+
+def run(folder, name, text, columns, stop=None):
+    """Run one deck that writes name.txt, and return its sweep and columns."""
+    simulate(folder, name, text)
+    output = Path(folder) / f"{name}.txt"
+    if not output.exists():
+        raise FitError(f"{name} wrote no waveform, see {name}.log")
     sweep, waves = read_table(output, list(columns))
     if stop is not None and sweep[-1] < stop * (1 - 1e-6):
         raise FitError(f"{name} stopped at {sweep[-1]:.4g} s of {stop:.4g} s")
@@ -473,15 +482,8 @@ def reset_deck(setup, name):
 
 
 def measure_supply(setup):
-    deck = operating_deck(setup, "operating")
-    (setup.folder / "operating.spice").write_text(deck)
-    (setup.folder / ".spiceinit").write_text(SPICEINIT)
-    with open(setup.folder / "operating.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "operating.spice"], cwd=setup.folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise FitError(f"ngspice failed on the operating points (exit {status}), see operating.log")
-    values = read_values(setup.folder / "operating.log", ("vset", "vreg_noload", "quiescent", "dropout"))
+    log = simulate(setup.folder, "operating", operating_deck(setup, "operating"))
+    values = read_values(log, ("vset", "vreg_noload", "quiescent", "dropout"))
 
     time, waves = run(setup.folder, "reset", reset_deck(setup, "reset"), {"vreg": "v(vreg)", "por_n": "v(por_n)"},
                       stop=2.2 * RESET_RAMP)

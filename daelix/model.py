@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from daelix.fit import MAX_STEP, ROOT, FitError, crossing, environment_setup, fit_all, model_cards, run
+from daelix.fit import (MAX_STEP, ROOT, FitError, control, crossing, environment_setup, fit_all, model_cards,
+                        run)
 from daelix.search import PERIOD, controller_copy, watts
 from daelix.settle import Unsettled, average, extrapolate
 
@@ -77,19 +78,6 @@ def model_deck(setup, name, pav_dbm, stop, vectors, source=None):
         "xdut    rf 0 vraw vreg vref_die por_n frontend_model",
     ] + die_lines(setup.vref)
     return "\n".join(lines + control(vectors, f"tran 1p {stop:.6g} 0 {MAX_STEP} uic", name))
-
-
-def control(vectors, analysis, name):
-    return [
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(vectors),
-        analysis,
-        f"wrdata {name}.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
-    ]
 
 
 def transistor_deck(setup, name, stop):

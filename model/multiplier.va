@@ -8,7 +8,7 @@
 module multiplier(rf, vraw, vss);
     inout rf, vraw, vss;
     electrical rf, vraw, vss;
-    electrical quadrature;
+    electrical quadrature, envelope;
 
     parameter integer stages    = 2       from [1:inf);
     parameter real    frequency = 915e6   from (0:inf);
@@ -23,6 +23,9 @@ module multiplier(rf, vraw, vss);
     parameter real    cin_slope = 0       from [0:inf);    // its rise with the amplitude, F/V
     parameter real    cout      = 1e-12   from [0:inf);    // storage capacitor and pump charge per volt
     parameter real    vfloor    = 1e-3    from (0:inf);    // amplitude floor at rest
+    parameter real    periods   = 2       from (0:inf);    // envelope time constant in RF periods
+
+    localparam real margin = 1e-6;
 
     real omega, vrf, amplitude, vbias, x, phi, idc_shape, id1_shape, gain, idc, id1;
 
@@ -34,18 +37,24 @@ module multiplier(rf, vraw, vss);
         I(quadrature) <+ V(quadrature);
         I(quadrature) <+ -ddt(vrf) / omega;
 
-        // amplitude of the sine at rf, continuous in time
-        amplitude = sqrt(vrf * vrf + V(quadrature) * V(quadrature) + vfloor * vfloor);
+        // Amplitude of the sine at rf, sqrt(v^2 + (v'/omega)^2), through a first-order
+        // envelope of a few periods. Taken directly, the conductance would depend on
+        // v' and could make the rf node's capacitance negative at the conduction edge.
+        I(envelope) <+ V(envelope) - sqrt(vrf * vrf + V(quadrature) * V(quadrature) + vfloor * vfloor);
+        I(envelope) <+ periods / frequency * ddt(V(envelope));
+        amplitude = sqrt(V(envelope) * V(envelope) + vfloor * vfloor);
 
         // diode bias and conduction
         vbias = -V(vraw, vss) / (2 * stages);
         x     = (vt + body * V(vraw, vss) - vbias) / amplitude;
 
-        // pulse shapes of Idc and the first harmonic against x = cos(angle / 2)
-        if (x >= 1) begin
+        // Pulse shapes of Idc and the first harmonic against x = cos(angle / 2).
+        // The ends are cut a little inside +-1, where the derivatives of acos and
+        // sqrt cancel only in exact arithmetic.
+        if (x >= 1 - margin) begin
             idc_shape = 0;
             id1_shape = 0;
-        end else if (x <= -1) begin
+        end else if (x <= -1 + margin) begin
             idc_shape = `M_PI * (1 + 2 * x * x);
             id1_shape = -2 * `M_PI * x;
         end else begin

@@ -27,14 +27,19 @@ module regulator(vraw, vreg, vref, vss);
         vset  = gain * V(vref, vss);
         omega = 2 * `M_PI * bandwidth;
 
-        // loop state from an empty Miller capacitor: d(target)/dt = slew_rate tanh(omega (vset - target) / slew_rate)
+        // loop state from empty: d(target)/dt = slew_rate tanh(omega (vset - target) / slew_rate)
         I(target) <+ time_unit * ddt(V(target));
         I(target) <+ -time_unit * slew_rate * tanh(omega * (vset - V(target)) / slew_rate);
 
         // pass current: the loop's output, or the pass device fully on in dropout
-        ipass = min((V(vraw) - V(vreg)) / rdrop, (V(target) - V(vreg)) / rout);
-        isource = ismooth * ln(1 + exp(min(ipass / ismooth, 40))) + max(ipass - 40 * ismooth, 0);
-        isink   = isource - ipass;
+        ipass = min(V(vraw, vreg) / rdrop, (V(target) - V(vreg, vss)) / rout);
+
+        // The pass device only sources, so a negative share goes to the sink on vreg.
+        if (ipass > 40 * ismooth)
+            isource = ipass;
+        else
+            isource = ismooth * ln(1 + exp(ipass / ismooth));
+        isink = isource - ipass;
 
         I(vraw, vreg) <+ isource;
         I(vreg, vss)  <+ isink;
