@@ -316,19 +316,25 @@ def fit_multiplier(points, charges, stages):
     _, model_conductance = multiplier_currents(params, amplitude, vraw, stages)
 
     # The first harmonic takes a scale and a loss conductance, for the reverse
-    # conduction and the pads that the square law leaves out.
+    # conduction that the square law leaves out. A negative loss is dropped,
+    # since the rf port must not amplify at rest.
     basis = np.column_stack([model_conductance, np.ones(len(amplitude))]) / conductance[:, None]
-    (harmonic, gloss), *_ = np.linalg.lstsq(basis, np.ones(len(amplitude)), rcond=None)
+    harmonic, gloss = np.linalg.lstsq(basis, np.ones(len(amplitude)), rcond=None)[0]
+    if gloss < 0:
+        harmonic, gloss = float(np.sum(basis[:, 0]) / np.sum(basis[:, 0] ** 2)), 0.0
 
-    # capacitance rising with the amplitude, straight line
+    # The capacitance rises with the amplitude as the diodes conduct longer. A
+    # term in the rail fitted the block a little closer but moved the rail held
+    # behind the antenna further from the transistors, so it is left out.
     slope, offset = np.polyfit(amplitude, capacitance, 1)
+    least = np.min(offset + slope * amplitude)
     cout = float(np.mean(charges))
-    if not (rms < 0.05 and harmonic > 0 and offset > 0 and cout > 0):
+    if not (rms < 0.05 and harmonic > 0 and least > 0 and cout > 0):
         raise FitError(f"multiplier fit did not converge (rms {rms:.3f}, harmonic {harmonic:.3f}, "
-                       f"cin {offset:.3g} F, cout {cout:.3g} F)")
+                       f"least cin {least:.3g} F, cout {cout:.3g} F)")
     names = ("kd_w_l", "vt", "body", "gleak", "theta")
-    return {"stages": stages, **dict(zip(names, params)), "harmonic": harmonic, "gloss": max(gloss, 0.0),
-            "cin": offset, "cin_slope": max(slope, 0.0), "cout": cout}, rms
+    return {"stages": stages, **dict(zip(names, params)), "harmonic": harmonic, "gloss": gloss,
+            "cin": offset, "cin_slope": slope, "cout": cout}, rms
 
 
 # ------------------------------------------------------------------------------

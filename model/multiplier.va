@@ -20,7 +20,7 @@ module multiplier(rf, vraw, vss);
     parameter real    harmonic  = 1       from (0:inf);    // first harmonic over the square law's
     parameter real    gloss     = 0       from [0:inf);    // loss conductance at rf, S
     parameter real    cin       = 100e-15 from [0:inf);    // input capacitance at the rf port
-    parameter real    cin_slope = 0       from [0:inf);    // its rise with the amplitude, F/V
+    parameter real    cin_slope = 0;                       // its change with the amplitude, F/V
     parameter real    cout      = 1e-12   from [0:inf);    // storage capacitor and pump charge per volt
     parameter real    vfloor    = 1e-3    from (0:inf);    // amplitude floor at rest
     parameter real    periods   = 2       from (0:inf);    // envelope time constant in RF periods
