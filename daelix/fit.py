@@ -28,7 +28,7 @@ MAX_STEP = "27.3p"          # 1/40 of the RF period
 # The amplitudes span the rf pad from -10 dBm into a held 1.2 V (about 0.8 V)
 # to -6 dBm on the clamped rail, where the square law is asked to hold.
 AMPLITUDES = (0.6, 0.7, 0.8, 0.95, 1.1, 1.3)     # V at rf
-RAILS = (1.2, 1.6)                               # V, forced raw rail
+RAILS = (0.8, 1.2, 1.6)                          # V, forced raw rail
 SOURCE_RESISTANCE = 10.0                         # ohm
 HOLD = 0.6e-6                                    # s at each rail
 WINDOW_PERIODS = 200
@@ -236,13 +236,23 @@ def multiplier_deck(setup, name, amplitude):
         f"rsrc    src    pad    {SOURCE_RESISTANCE}",
         "vpad    pad    rf     0",
         "xdut    rf     vraw   0  multiplier",
-        f"vforce  force  0      pwl(0 {RAILS[0]} {HOLD} {RAILS[0]} {HOLD + 1e-9} {RAILS[1]})",
+        f"vforce  force  0      {rail_steps()}",
         "rforce  force  vraw   1",
         ".option reltol=1e-4",
     ]
     vectors = ["v(rf)", "i(vpad)", "i(vforce)"]
-    analysis = f"tran {MAX_STEP} {2 * HOLD} 0 {MAX_STEP}"
+    analysis = f"tran {MAX_STEP} {len(RAILS) * HOLD} 0 {MAX_STEP}"
     return block_deck(setup, f"multiplier at {amplitude} V", body, vectors, analysis, name)
+
+
+def rail_steps():
+    """The forced rail held at each level of RAILS in turn, with 1 ns steps."""
+    points = [f"0 {RAILS[0]}"]
+    for index, rail in enumerate(RAILS):
+        if index:
+            points.append(f"{index * HOLD + 1e-9:.6g} {rail}")
+        points.append(f"{(index + 1) * HOLD:.6g} {rail}")
+    return "pwl(" + " ".join(points) + ")"
 
 
 def admittance(time, voltage, current, start, stop):
@@ -259,19 +269,19 @@ def measure_multiplier(setup):
     for index, amplitude in enumerate(AMPLITUDES):
         name = f"multiplier{index}"
         time, waves = run(setup.folder, name, multiplier_deck(setup, name, amplitude),
-                          {"rf": "v(rf)", "pad": "i(vpad)", "out": "i(vforce)"}, stop=2 * HOLD)
-        finals = []
-        for stop, vraw in zip((HOLD, 2 * HOLD), RAILS):
+                          {"rf": "v(rf)", "pad": "i(vpad)", "out": "i(vforce)"}, stop=len(RAILS) * HOLD)
+        for index, vraw in enumerate(RAILS):
+            stop = (index + 1) * HOLD
             start = stop - WINDOW_PERIODS * PERIOD
             amplitude_rf, conductance, capacitance = admittance(time, waves["rf"], waves["pad"], start, stop)
             idc = average(time, waves["out"], start, stop)
-            finals.append(idc)
             points.append(Point(amplitude_rf, vraw, idc, conductance, capacitance))
 
-        # Charge taken by the output and the pumps after the rail steps up
-        inside = (time >= HOLD) & (time <= 2 * HOLD - WINDOW_PERIODS * PERIOD)
-        charge = np.trapezoid(waves["out"][inside] - finals[1], time[inside])
-        charges.append(-charge / (RAILS[1] - RAILS[0]))
+            # charge taken by the output and the pumps after each step up
+            if index:
+                inside = (time >= index * HOLD) & (time <= start)
+                charge = np.trapezoid(waves["out"][inside] - idc, time[inside])
+                charges.append(-charge / (vraw - RAILS[index - 1]))
     return points, charges
 
 
@@ -323,18 +333,19 @@ def fit_multiplier(points, charges, stages):
     if gloss < 0:
         harmonic, gloss = float(np.sum(basis[:, 0]) / np.sum(basis[:, 0] ** 2)), 0.0
 
-    # The capacitance rises with the amplitude as the diodes conduct longer. A
-    # term in the rail fitted the block a little closer but moved the rail held
-    # behind the antenna further from the transistors, so it is left out.
-    slope, offset = np.polyfit(amplitude, capacitance, 1)
-    least = np.min(offset + slope * amplitude)
+    # The capacitance grows as the diodes conduct longer, with the amplitude and
+    # as the rail falls. The bench antenna resonates it, so the rail term sets
+    # how fast the pumps fill from RF onset.
+    basis = np.column_stack([np.ones(len(amplitude)), amplitude, vraw, amplitude * vraw])
+    (offset, slope, rail, cross), *_ = np.linalg.lstsq(basis, capacitance, rcond=None)
+    least = np.min(basis @ [offset, slope, rail, cross])
     cout = float(np.mean(charges))
     if not (rms < 0.05 and harmonic > 0 and least > 0 and cout > 0):
         raise FitError(f"multiplier fit did not converge (rms {rms:.3f}, harmonic {harmonic:.3f}, "
                        f"least cin {least:.3g} F, cout {cout:.3g} F)")
     names = ("kd_w_l", "vt", "body", "gleak", "theta")
     return {"stages": stages, **dict(zip(names, params)), "harmonic": harmonic, "gloss": gloss,
-            "cin": offset, "cin_slope": slope, "cout": cout}, rms
+            "cin": offset, "cin_slope": slope, "cin_rail": rail, "cin_cross": cross, "cout": cout}, rms
 
 
 # ------------------------------------------------------------------------------

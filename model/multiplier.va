@@ -21,6 +21,8 @@ module multiplier(rf, vraw, vss);
     parameter real    gloss     = 0       from [0:inf);    // loss conductance at rf, S
     parameter real    cin       = 100e-15 from [0:inf);    // input capacitance at the rf port
     parameter real    cin_slope = 0;                       // its change with the amplitude, F/V
+    parameter real    cin_rail  = 0;                       // its change with the raw rail, F/V
+    parameter real    cin_cross = 0;                       // and with their product, F/V^2
     parameter real    cout      = 1e-12   from [0:inf);    // storage capacitor and pump charge per volt
     parameter real    vfloor    = 1e-3    from (0:inf);    // amplitude floor at rest
     parameter real    periods   = 2       from (0:inf);    // envelope time constant in RF periods
@@ -70,7 +72,7 @@ module multiplier(rf, vraw, vss);
 
         // rf port: 2N diodes in parallel at the fundamental, and the input capacitance
         I(rf, vss) <+ (harmonic * 2 * stages * id1 / amplitude + gloss) * vrf;
-        I(rf, vss) <+ (cin + cin_slope * amplitude) * ddt(vrf);
+        I(rf, vss) <+ (cin + cin_slope * amplitude + (cin_rail + cin_cross * amplitude) * V(vraw, vss)) * ddt(vrf);
 
         // raw rail: delivered current and the charge held in the pumps
         I(vss, vraw) <+ idc - gleak * V(vraw, vss);
