@@ -302,3 +302,14 @@ def test_verilog_a_multiplier_matches_closed_form(tmp_path):
     expected, _ = fit.multiplier_currents([params[name] for name in ("kd_w_l", "vt", "body", "gleak", "theta")],
                                           [0.9], [1.4], 2)
     assert simulated == pytest.approx(float(expected[0]), rel=5e-3)
+
+
+def test_rail_steps_hold_each_level():
+    text = fit.rail_steps()
+    assert text.startswith("pwl(") and text.endswith(")")
+    values = [float(token) for token in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    for index, rail in enumerate(fit.RAILS):
+        stop = (index + 1) * fit.HOLD
+        assert np.interp(stop - 1e-9, times, levels) == pytest.approx(rail)
