@@ -25,8 +25,10 @@ MAX_STEP = "27.3p"          # 1/40 of the RF period
 # Block conditions
 # ------------------------------------------------------------------------------
 
-# The amplitudes span the rf pad from -10 dBm into a held 1.2 V (about 0.8 V)
-# to -6 dBm on the clamped rail, where the square law is asked to hold.
+# The amplitudes span the rf pad from -10 dBm into a held 1.2 V (0.65 to
+# 0.8 V over the corners) to -6 dBm on the clamped rail, and the rails reach
+# down to where the pumps fill at RF onset. Beyond them the square law is
+# extrapolated.
 AMPLITUDES = (0.6, 0.7, 0.8, 0.95, 1.1, 1.3)     # V at rf
 RAILS = (0.8, 1.2, 1.6)                          # V, forced raw rail
 SOURCE_RESISTANCE = 10.0                         # ohm
