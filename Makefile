@@ -133,6 +133,10 @@ SWEEPS      = $(addprefix build/model/sweep_,$(addsuffix .csv,tt ss_cold ff_hot)
 $(SIGNOFF_RUN)/spec/values.csv: | netlists rtl $(LAYOUTS)
 	signoff run signoff/frontend.toml -j $${JOBS:-4} || test -s $@
 
+# the model's sweeps, made once where none exist
+$(SWEEPS) &:
+	$(MAKE) model
+
 datasheet: $(SIGNOFF_RUN)/spec/values.csv $(SWEEPS)
 	$(PYTHON) -m daelix.datasheet signoff/frontend.toml --run $(SIGNOFF_RUN) --sweeps build/model \
 	    --output doc/datasheet.md

@@ -44,7 +44,8 @@ DROPOUT_RAIL = 1.1          # V, below the regulated level
 SETTLE_BAND = 0.05          # V about the regulated level
 STARTUP_RAMP = 1e-6         # s, raw rail from 0 to vdd
 STARTUP_STOP = 2e-3         # s
-RESET_RAMP = 1e-3           # s, raw rail from 0 to vdd
+RESET_RAMP = 1e-3           # s, forced vreg from 0 to RESET_TOP
+RESET_TOP = 1.25            # V, above the release level at every corner
 RESET_FLOOR = 0.5           # V of vreg
 
 LIMITER_FLOOR = 1e-9        # A, smallest current fitted
@@ -493,9 +494,10 @@ def operating_deck(setup, name):
 
 
 def reset_deck(setup, name):
-    """Raw rail ramped up to vdd and down again, slowly enough for a slow loop."""
-    ramp = f"pwl(0 0 {RESET_RAMP} {setup.vdd} {1.2 * RESET_RAMP} {setup.vdd} {2.2 * RESET_RAMP} 0)"
-    body = supply_body(setup, ramp)
+    """vreg forced up and down again with the raw rail at vdd, so that the
+    comparator's levels do not wait on the regulator's loop."""
+    ramp = f"pwl(0 0 {RESET_RAMP} {RESET_TOP} {1.2 * RESET_RAMP} {RESET_TOP} {2.2 * RESET_RAMP} 0)"
+    body = supply_body(setup, setup.vdd) + [f"vforce  force  0      {ramp}", "rforce  force  vreg   1"]
     return block_deck(setup, "reset levels", body, ["v(vreg)", "v(por_n)"],
                       f"tran 1u {2.2 * RESET_RAMP} 0 1u uic", name)
 

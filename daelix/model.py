@@ -129,27 +129,37 @@ def held_deck(setup, name, model):
 # Figures
 # ------------------------------------------------------------------------------
 
-def onset_figures(time, waves, settle=True):
-    t_rail = crossing(time, waves["vreg"], VRAIL, rising=True)
-    t_por = crossing(time, waves["por_n"], VRELEASE, rising=True)
-    if t_rail is None:
-        raise FitError(f"vreg never reached {VRAIL} V in {time[-1] * 1e6:.1f} us")
-    if t_por is None:
-        raise FitError(f"the reset was never released in {time[-1] * 1e6:.1f} us")
+def onset_figures(time, waves, settle=True, bounded=False, report=None):
+    """Times to the rail and to release, and the settled raw rail.
+
+    With bounded, an edge that the run never reaches is given as the run's
+    length, a lower bound that fails the 10 us rows, so that a slow start-up
+    prints a failing figure rather than none."""
+    times = {}
+    for key, wave, level, what in (("t_rail", "vreg", VRAIL, f"vreg never reached {VRAIL} V"),
+                                   ("t_por", "por_n", VRELEASE, "the reset was never released")):
+        times[key] = crossing(time, waves[wave], level, rising=True)
+        if times[key] is None:
+            if not bounded:
+                raise FitError(f"{what} in {time[-1] * 1e6:.1f} us")
+            times[key] = time[-1]
+            if report:
+                report(f"{what} in the {time[-1] * 1e6:.1f} us run, so {key}_us is the run's length, "
+                       f"a lower bound")
     vraw = math.nan
     if settle:
         try:
             vraw = extrapolate(time, waves["vraw"], SETTLE_SPAN).final
         except Unsettled as error:
             raise FitError(f"vraw has not settled: {error}") from None
-    return Onset(t_rail, t_por, vraw)
+    return Onset(times["t_rail"], times["t_por"], vraw)
 
 
-def run_model_onset(setup, stop=ONSET_STOP, settle=True):
+def run_model_onset(setup, stop=ONSET_STOP, settle=True, bounded=False, report=None):
     columns = {"vraw": "v(vraw)", "vreg": "v(vreg)", "por_n": "v(por_n)"}
     time, waves = run(setup.folder, "model_onset",
                       model_deck(setup, "model_onset", PAV_DBM, stop, list(columns.values())), columns, stop=stop)
-    return onset_figures(time, waves, settle)
+    return onset_figures(time, waves, settle, bounded, report)
 
 
 def run_transistor_onset(setup, stop=AGREEMENT_STOP):
@@ -271,7 +281,7 @@ def main(argv=None):
     try:
         setup = fitted_setup(report)
         if args.bench == "onset":
-            onset = run_model_onset(setup, settle=False)
+            onset = run_model_onset(setup, settle=False, bounded=True, report=report)
             figures = {"t_rail_us": onset.t_rail * 1e6, "t_por_us": onset.t_por * 1e6}
         elif args.bench == "agreement":
             model = run_model_onset(setup, stop=AGREEMENT_STOP)

@@ -249,6 +249,16 @@ def test_onset_figures_and_failures():
         model.onset_figures(time, {**waves, "por_n": np.zeros_like(time)})
 
 
+def test_bounded_onset_gives_the_run_length_for_an_edge_never_reached():
+    time = np.linspace(0, 12e-6, 1201)
+    vreg = 1.0 * (1 - np.exp(-time / 1e-6))
+    waves = {"vreg": vreg, "por_n": np.zeros_like(time), "vraw": np.full_like(time, 1.55)}
+    said = []
+    onset = model.onset_figures(time, waves, settle=False, bounded=True, report=said.append)
+    assert onset.t_rail == pytest.approx(12e-6) and onset.t_por == pytest.approx(12e-6)
+    assert len(said) == 2 and all("lower bound" in line for line in said)
+
+
 def test_percent_error_is_a_magnitude_in_both_orders():
     assert model.percent_error(1.50, 1.56) == pytest.approx(100 * 0.06 / 1.56)
     assert model.percent_error(1.62, 1.56) == pytest.approx(100 * 0.06 / 1.56)
