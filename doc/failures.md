@@ -150,3 +150,15 @@ Each note gives what failed, its cause and its fix.
 ## Crossings
 
 73. The test load meets 2.85 to 3.15 uA at the locked corners, where the res_high_po and the bias current fed into its middle move together, but reads 2.24 uA at ff_high_rc, 2.49 uA at sf_hot, 3.31 uA at sf_cold, 3.48 uA at fs_cold and 3.96 uA at ss_low_rc, where process and passives move apart. At fs_hot its block bench stalled on time steps and was stopped with no figure. No fix is in.
+
+## Model fit
+
+74. The multiplier's fit did not converge at ss_cold (rms 0.111 in relative Idc). Levenberg-Marquardt from a single start, with a penalty wall at negative parameters, stopped with the degradation term at zero. The search now runs on square roots and a logarithm of the parameters from eight fixed starts and keeps the best end point, which gives an rms of 0.012 at ss_cold and 0.001 at tt.
+75. The plain square law fitted the extracted multiplier's Idc only to about 8%, with the threshold pinned at zero. A fall of Kd W/L with the peak overdrive, for mobility and series resistance at a volt of drive, brought the rms to 0.1% at tt.
+76. The limiter's clamp moves about 1 mV from 1 uA to 100 uA, so a forced-voltage sweep in 5 mV steps jumped from 0.8 uA to 1.4 mA and left the knee unresolved. The fit sweeps a forced current above the knee, and the model is a straight line above it rather than a square law, since the shunt's current rises linearly there.
+77. The model's onset at ss_cold stopped at 0.13 us with a time step too small at the quadrature node. Taking the amplitude straight from sqrt(v^2 + (v'/omega)^2) made the rf conductance depend on v', which turned the node's capacitance negative at the edge of conduction. The amplitude now passes through a first-order envelope of two RF periods.
+78. The reset's fitted levels came out at -0.25 V at ff_hot, because a plain 3 uA sink pulled the empty vreg below ground on the raw-rail ramp. The load now fades in over the first 50 mV of vreg, as in the onset deck, and releases below 0.5 V of vreg are not counted.
+79. The current into a held 1.2 V at -10 dBm behind the antenna is sensitive to the first-harmonic fit. A rail term in the loss conductance moved ff_hot from +4.3% to -4.7%. The loss stays constant and the input capacitance is bilinear in amplitude and rail, which gives 2.0% at ff_hot and 3.8% at tt. Diode harmonics in the antenna's series inductor, which a fundamental-only model cannot show, are the likely rest, and this was not checked.
+80. The model's onset times run 0.4 to 1.4 us ahead of the transistors' at the three corners. A raw-rail ramp of the supply block drew 10 to 140 uA from vraw during start-up (the regulator's sink and slew boosts) beyond the capacitors and the load, which the model leaves out. A fit point at a 0.8 V rail and a rail-dependent input capacitance did not move the times. The project's own rows hold the difference to 2 us, so that a model time under 8 us keeps the transistors within 10 us.
+81. With the Miller capacitor a hundred times too large, the model bench printed no figure at tt, because the fitted loop (1.09 kHz against 266 kHz) never brought vreg to 1.14 V within the 12 us run, and at ss_cold the fit stopped because the reset never released on the raw-rail ramp. A missing figure is a crash, not a failing row. The model bench now prints the run's length as a lower bound for an edge that the run never reaches, which fails the 10 us rows, and the reset's levels are fitted with vreg forced, so that they no longer wait on the loop. With the fault, tt and ss_cold then read 12 us on both rows. At ff_hot the fitted settling bandwidth comes out at 431 kHz with the fault against 234 kHz without it, and the row passes, so the fault is caught at two of the three corners.
+82. Fitting the multiplier also at 1.6 and 2.0 V of rf amplitude, to cover the sweep up to +10 dBm, gave a negative offset in the bilinear input capacitance at ss_cold, which the model's parameter range refuses, and was taken back. Into a held 1.6 V at +10 dBm at tt, the model's multiplier delivers 336 uA against 284 uA on the extracted multiplier (two 1.5 us runs made here), so the model's efficiency above about -6 dBm is optimistic. The raw rail there sits on the limiter, whose fit does not depend on it.
