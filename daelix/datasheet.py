@@ -16,7 +16,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from daelix import results
+from daelix import fit, results
 from daelix.crossings import CrossingError, read_table
 
 CORNERS = results.CORNERS
@@ -263,16 +263,10 @@ def read_printed(folder, names):
     path = Path(folder) / "run.log"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    printed = {}
-    for match in re.finditer(r"^(\w+) = (\S+)\s*$", path.read_text(), re.MULTILINE):
-        try:
-            printed[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    missing = [name for name in names if name not in printed]
-    if missing:
-        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
-    return {name: printed[name] for name in names}
+    try:
+        return fit.read_values(path, names)
+    except fit.FitError as error:
+        raise DatasheetError(str(error)) from error
 
 
 # ------------------------------------------------------------------------------

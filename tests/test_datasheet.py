@@ -141,7 +141,7 @@ def test_wave_found_once_at_tt():
 def test_printed_figures_read_from_the_log():
     printed = datasheet.read_printed(RUN / "spec/onset/tt_iload_3e-06_pav_dbm_-6.0", ["t_rail_us", "t_por_us"])
     assert printed == {"t_rail_us": pytest.approx(2.324), "t_por_us": pytest.approx(2.188)}
-    with pytest.raises(datasheet.DatasheetError, match="prints no t_settle"):
+    with pytest.raises(datasheet.DatasheetError, match="no figure t_settle"):
         datasheet.read_printed(RUN / "spec/onset/tt_iload_3e-06_pav_dbm_-6.0", ["t_settle"])
 
 
