@@ -168,7 +168,7 @@ class Run:
         if line is None:
             text = "no figure"
         else:
-            text = re.sub(r" on the [\w ]+$", "", line["Status"])
+            text = re.sub(r" on the [\w ]+$", "", re.sub(r" \(stretch\)$", "", line["Status"]))
         if name in self.pending:
             text += " (section 10)"
         if row.get("stretch"):
@@ -603,11 +603,13 @@ def document(inputs, facts, sources, pav):
     text.append("## 4 Electrical characteristics\n")
     text.append("Every figure in this section comes from the sign-off run named at the top. Worst is the "
                 "figure nearest its limit over the corners and conditions, Where names that corner and "
-                "condition, and Range spans every corner and condition. Extracted core marks whole-circuit "
-                "benches, which simulate the extracted multiplier and limiter with the other cells as "
-                "schematics with estimated wire loads. Extracted marks a drawn block alone, schematic marks "
-                "benches without a drawn block, and RTL marks the controller's bench in Icarus. Mismatch "
-                "rows give the 3-sigma bounds of their samples.\n")
+                "condition. Extracted core marks whole-circuit benches, which simulate the extracted "
+                "multiplier and limiter with the other cells as schematics with estimated wire loads. "
+                "Extracted marks a drawn block alone, schematic marks benches without a drawn block, model "
+                "marks the Verilog-A model fitted at the corner, model against extracted core marks its "
+                "comparison with the transistors, RTL marks the controller's bench in Icarus and routed "
+                "layout marks the controller after the OpenROAD flow. Mismatch rows give the 3-sigma bounds "
+                "of their samples.\n")
     text.append("### 4.1 Rows of the specification\n")
     text.append("The specification's rows are listed below.\n")
     text.append(row_table(run, inputs.locked) + "\n")
@@ -642,6 +644,10 @@ def document(inputs, facts, sources, pav):
     text.append("\n".join(model) + "\n")
     text.append(f"On transistors, with the extracted core at the typical corner, the efficiency row reads "
                 f"{run.value('efficiency')} and the sensitivity row {run.value('sensitivity')}.\n")
+    text.append("The model's multiplier is fitted over the rf amplitudes of the sensitivity and -6 dBm points, so "
+                "its curves above about -6 dBm extrapolate the fit, and there its delivered current and "
+                "efficiency read high against the extracted multiplier. The raw rail there sits on the limiter, "
+                "whose fitted clamp does not depend on the multiplier.\n")
     text.append(figure_line(1, "datasheet_rails.png",
                             f"vraw (solid) and vreg (dashed) against available power at tt, ss_cold and ff_hot, "
                             f"from the model ({args.sweeps}/sweep_CORNER.csv, `make model`).") + "\n")

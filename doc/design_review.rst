@@ -139,3 +139,37 @@ The efficiency trials used to start with an initial condition on por_n, while th
 through vref_ok for its first 0.2 us. The trials now start the same way as the rf bench. On the schematic core
 of commit 7f61c27 the typical corner then gave a threshold of -18.10 dBm and a confirmed -18.00 dBm
 (`signoff sim signoff/frontend.toml efficiency --corner tt`), the same figures as before the change.
+
+4. Model, controller and datasheet
+----------------------------------
+
+The model, the controller's flow and the datasheet were built after the second round. The table below lists the
+cases that their runs showed. Figures of rows come from the clean-clone run of commit f75f6e6, and the others from
+the runs named in the failure notes.
+
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| No | Failing case                                                 | Severity  | Fix                                                        | Covered by                            |
++====+==============================================================+===========+============================================================+=======================================+
+| 22 | The model's regulator starts from an empty loop state and    | medium    | The agreement bench runs the transistors from the same     | model_rail_time, model_release_time   |
+|    | leaves out the current that the sink and slew boosts draw    |           | onset and the project's own rows hold the difference to 2  |                                       |
+|    | from vraw during start-up, so the model reaches the rail     |           | us, so a model time under 8 us keeps the transistors       |                                       |
+|    | 0.37 to 0.82 us and releases 0.60 to 1.45 us ahead of the    |           | within 10 us                                               |                                       |
+|    | transistors                                                  |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 23 | With the Miller capacitor a hundred times too large the      | medium    | An edge that the run never reaches is printed as the run's | fault regulator_capacitor             |
+|    | model never reached 1.14 V in its 12 us run and printed no   |           | length, a lower bound that fails the 10 us rows. The       |                                       |
+|    | figure, which is a crash and not a failing row               |           | reset's levels are fitted with vreg forced, clear of the   |                                       |
+|    |                                                              |           | loop                                                       |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 24 | At ff_hot the same fault settles faster after the raw-rail   | low       | None. The fault fails startup_rail at tt and ss_cold, and  | fault regulator_capacitor             |
+|    | ramp (431 against 234 kHz fitted), so the model's start-up   |           | the run caught it                                          |                                       |
+|    | passes there                                                 |           |                                                            |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 25 | The controller runs from vreg, 1.14 to 1.26 V, and the kit's | low       | Timed at ss_n40C_1v28 and ff_n40C_1v56 with a 5% derate    | logic_setup_slack, logic_hold_slack,  |
+|    | slowest Liberty of sky130_fd_sc_hd is at 1.28 V, so the      |           | and a 1 us period, which leaves 690 ns of setup slack      | logic_route                           |
+|    | supply range is not timed                                    |           | against a 9.5 ns register path                             |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+| 26 | The model's multiplier is fitted at rf amplitudes up to 1.3  | low       | The datasheet's efficiency above about -6 dBm is marked    | README, failure notes                 |
+|    | V, and into a held 1.6 V at +10 dBm it delivers 336 uA       |           | optimistic. A fit up to 2.0 V gave a negative input        |                                       |
+|    | against 284 uA on the extracted multiplier at tt             |           | capacitance at ss_cold and was taken back                  |                                       |
++----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+

@@ -2,6 +2,8 @@
 
 daelix-rectifier is the RF power front end of a passive 915 MHz UHF tag die in SKY130. A class-C MOS voltage multiplier turns the antenna's power into a raw rail, a shunt limiter keeps that rail below 1.95 V, a series regulator makes the tag's 1.2 V rail at 3 uA, and a power-on reset releases the tag's logic once that rail is valid. With the RF off, a wafer tester forces the raw rail, unlocks test mode through a serial sequence on two pins, reads the raw rail, the regulated rail or ground on a probe pad and switches a 3 uA test load.
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md). It is written by `make datasheet` from the last sign-off run and the model's sweeps.
+
 ## 1. Block diagram
 
 ```
@@ -41,9 +43,32 @@ The pictures below were written by layout/snapshot.py (`make layout`) from the G
 
 ![limiter layout](doc/limiter_layout.png)
 
-## 4. Results
+## 4. Model
 
-The tables below give each row of the three configurations from `.ci/run` on a clean clone of commit dd83abe (`signoff run` on signoff/frontend.toml, verdict SIGNOFF OPEN, and on signoff/limiter.toml and signoff/multiplier.toml, both SIGNOFF PASS). They were written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, and RTL marks the controller's bench in Icarus. Rows marked open stand in signoff/pending with their reasons and best figures, as do the model, the OpenROAD flow of the controller, the planted fault on the model and the datasheet, which are not built yet. Three planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator and a missing contact in the limiter's layout), and all three were caught in that run.
+The Verilog-A model in model/ has one module for each block (multiplier.va, limiter.va, regulator.va, por.va). OpenVAF compiles them during `make all`, signoff/frontend.toml loads them through `[spice] osdi`, and spice/frontend_model.spice joins them into the front end. Each is written as its equations.
+
+| Module | Equations |
+|---|---|
+| multiplier | The rf amplitude A follows v(rf) and its quadrature v'/omega through an envelope of two RF periods. With diode bias -vraw/2N and a threshold that rises with vraw by a body term, x = cos(angle/2) = (vt + body vraw + vraw/2N)/A. Idc and the first-harmonic current are the class-C square-law integrals of `make sizing`, with Kd W/L falling with the peak overdrive A(1 - x). The rf port takes 2N I1/A times a fitted scale plus a loss conductance, and an input capacitance bilinear in A and vraw. |
+| limiter | I = g vraw + Is exp((vraw - Vk)/Vs) + gon Vslope ln(1 + exp((vraw - Vk)/Vslope)), a subthreshold turn-on into the shunt's straight line above the knee. |
+| regulator | A loop state x slews toward vset = gain vref as dx/dt = SR tanh(2 pi f (vset - x)/SR). The pass device sources min((vraw - vreg)/rdrop, (x - vreg)/rout), and the quiescent current is drawn from vraw. |
+| por | The threshold is vref (rise - (rise - fall) s), where the state s follows a smooth decision on vreg with a 50 ns time constant. The released state lowers its own threshold, so the hysteresis is continuous positive feedback with no events. |
+
+daelix/fit.py takes every parameter from block runs that the model and agreement benches make at their own corner, on the netlists that the transistor rows use: the extracted multiplier driven at six amplitudes into three forced rails (Idc, and the first-harmonic admittance at the pad), the extracted limiter swept in voltage below its knee and in current above it, the regulator's operating points (regulated level, output resistance, dropout and quiescent current), a 1 us raw-rail ramp for its slew and settling time, and the reset's levels with vreg forced. The `model` bench then runs the model from RF onset at -6 dBm and 3 uA behind the bench antenna. The `agreement` bench runs the same onset on the model and on the whole circuit with the extracted core for 8 us, compares the settled raw rails, compares the multiplier's current into a held 1.2 V at -10 dBm on the model and on the extracted multiplier, and compares the onset times.
+
+In the clean-clone run of section 6, the model reaches vreg 1.14 V after 1.62 to 2.30 us and releases the reset after 1.14 to 1.44 us over the three corners (startup_rail and startup_release, 10 us allowed). Its settled raw rail agrees with the transistors' within 0.002% (model_agreement), because at -6 dBm the rail sits on the limiter, whose clamp both share. The multiplier's current into the held 1.2 V agrees within 2.0 to 3.8%. The model runs ahead of the transistors by 0.37 to 0.82 us to the rail and 0.60 to 1.45 us to release, because it leaves out the current that the regulator's sink and slew boosts draw from vraw during start-up, and the project's own rows hold that difference to 2 us. Into a held 1.6 V at +10 dBm the model's multiplier delivers 18% more than the extracted multiplier at tt (failure notes), so the model's efficiency above about -6 dBm is optimistic.
+
+`make model` fits each corner and sweeps the available power from -25 to +10 dBm on the model, into build/model/sweep_CORNER.csv, which the datasheet plots.
+
+## 5. Test-mode controller
+
+The controller (rtl/testmode.sv) is checked by its self-checking Icarus bench (logic_sim) and placed and routed by the stock OpenROAD flow on sky130hd from flow/config.mk and flow/constraint.sdc, with a 1 us period on test_clk. flow/run.sh runs the flow into build/flow/, times the routed design with OpenROAD at ss_n40C_1v28 and ff_n40C_1v56 with a 5% derate, and prints the worst setup and hold slack and the routed design's detailed-route and antenna violations (bench logic_flow). In the clean-clone run of section 6, synthesis gave 77 cells (1167 um2), the setup slack is 690.3 ns, the hold slack 0.221 ns and there is no violation. The worst setup path starts at test_data behind its 300 ns input delay. The slowest path that starts at a register, a recovery path from the reset synchroniser, arrives after 9.5 ns at ss_n40C_1v28.
+
+The controller runs from vreg, 1.14 to 1.26 V, below the 1.28 V of sky130_fd_sc_hd's slowest Liberty (ss_n40C_1v28). The kit has no Liberty of that library below 1.28 V, so vreg's range is not timed, and the 690 ns of setup slack at 1.28 V is the margin that must cover the slower cells at 1.14 V.
+
+## 6. Results
+
+The tables below give each row of the three configurations from `.ci/run` on a clean clone of commit f75f6e6 (`signoff run` on signoff/frontend.toml, verdict SIGNOFF OPEN, and on signoff/limiter.toml and signoff/multiplier.toml, both SIGNOFF PASS), which took 27.9 minutes on 8 cores. They were written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a Miller capacitor a hundred times too large in the regulator, which the model's fit turns into 12 us on startup_rail at tt and ss_cold, and a missing contact in the limiter's layout), and all four were caught in that run.
 
 | Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,14 +89,14 @@ The tables below give each row of the three configurations from `.ci/run` on a c
 | startup_regulator (V) | 1.191 | 1.190 | 1.185 | 1.14 to 1.26 | schematic | 38% | pass |
 | startup_reset (V) | 1.191 | 1.190 | 1.185 | at least 1 | schematic | 19% | pass |
 | probe_accuracy (mV) | 1.479 | 2.104 | 1.184 | at most 15 | extracted core | 86% | pass |
-| model_agreement | | | | at most 5 | | | open |
-| startup_rail | | | | at most 10 | | | open |
-| startup_release | | | | at most 10 | | | open |
+| model_agreement (%) | 0.0005 | 0.0011 | 0.0019 | at most 5 | model against extracted core | 100% | pass |
+| startup_rail (us) | 1.951 | 1.620 | 2.300 | at most 10 | model | 77% | pass |
+| startup_release (us) | 1.318 | 1.135 | 1.436 | at most 10 | model | 86% | pass |
 | logic_bench | 0 |  |  | at most 0 | RTL | n/a | pass |
 | logic_reset | 0 |  |  | at most 0 | RTL | n/a | pass |
-| logic_setup_slack | | | | at least 0 | | | open |
-| logic_hold_slack | | | | at least 0 | | | open |
-| logic_route | | | | at most 0 | | | open |
+| logic_setup_slack (ns) | 690.3 |  |  | at least 0 | routed layout | n/a | pass |
+| logic_hold_slack (ns) | 0.2210 |  |  | at least 0 | routed layout | n/a | pass |
+| logic_route | 0 |  |  | at most 0 | routed layout | n/a | pass |
 | device_stress (V) | 2.770 | 2.950 | 2.572 | at most 3.6 | extracted core | 18% | pass |
 | rf_peak (V) | 1.835 | 1.751 | 1.984 | at most 3.6 | extracted core | 45% | pass |
 | clamp_low_current (V) | 1.553 | 1.772 | 1.306 | at least 1.27 | extracted | 3% | pass |
@@ -101,9 +126,12 @@ The tables below give each row of the three configurations from `.ci/run` on a c
 | reset_through_step (V) | 1.130 | 1.134 | 1.128 | at least 1 | schematic | 13% | pass |
 | onset_vreg_high (V) | 1.258 | 1.257 | 1.211 | at most 1.26 | extracted core | 0% | pass |
 | onset_vreg_low (V) | 1.140 | 1.140 | 1.140 | at least 1.14 | extracted core | 0% | pass |
+| model_held_current (%) | 3.843 | 3.303 | 2.013 | at most 5 | model against extracted core | 23% | pass |
+| model_rail_time (us) | 0.3737 | 0.4464 | 0.8159 | at most 2 | model against extracted core | 59% | pass |
+| model_release_time (us) | 0.8701 | 0.6009 | 1.447 | at most 2 | model against extracted core | 28% | pass |
 | return_loss (dB) | 48.05 |  |  | at least 10 | extracted core | 380% | not judged (stretch) |
 
-The efficiency bench of that run found the threshold at -18.01 dBm available in one trial and confirmed -17.91 dBm, where the extracted core showed 48.1 dB of return loss against the bench antenna, and it took 226 s of CPU. The linestep and onset rows show 0% margin because their figures sit within a few millivolts of the limit (onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound). The whole run took 15.4 minutes of wall time on 8 cores.
+The efficiency bench of that run found the threshold at -18.01 dBm available in one trial and confirmed -17.91 dBm, where the extracted core showed 48.1 dB of return loss against the bench antenna, and it took 227 s of CPU. The linestep and onset rows show 0% margin because their figures sit within a few millivolts of the limit (onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound). After the sign-off runs, .ci/run fitted the model at the three corners and swept it, and the committed doc/datasheet.md and its plots were written by the committed generator from that run's files.
 
 The drawn blocks' own configurations gave the following rows on their extracted netlists.
 
@@ -117,11 +145,11 @@ The drawn blocks' own configurations gave the following rows on their extracted 
 | clamp_extracted (V) | 1.559 | 1.777 | 1.315 | at most 1.85 | extracted | 4% | pass |
 
 
-## 5. Crossings
+## 7. Crossings
 
 Each block's shortest bench and the whole-circuit rf bench were run once, outside CI, at seven corners that cross the specification's ranges (`make crossings`, corners in benches/crossings.toml), on the circuits of commit c6d46e7. doc/crossings.rst holds every run with its figure and command, and was written from those runs by daelix/crossings.py. In the rf bench vreg read 1.182 to 1.192 V, with the reset released, at all six crossings where it ran. The misses are listed in signoff/pending under keys that start with crossing: the limiter's phase margin at fs_cold and ss_low_rc, its clamp window at the two passive crossings, the power step and the load step as at the locked corners, and the test load, whose resistor and bias spreads cancel only when process and passives move together.
 
-## 6. Use
+## 8. Use
 
 The project needs the `signoff` command of this machine, which judges every row of the configurations in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -129,8 +157,12 @@ Set up and run the whole check (netlists, logic image, layouts, pytest, then `si
 
     .ci/run
 
-Run the tests alone with `make test`. `make layout` draws the multiplier and the limiter, runs their own configurations (DRC, LVS, extraction and the block's row on the extracted netlist) and writes the two layout pictures. Other targets are `make sizing N=1..5 IDC=3u VDC=1.2`, `make match`, `make typ`, `make corners`, `make mc` and `make crossings`. `make match` is run by hand after a change to the multiplier or the limiter. It extracts both, alternates a threshold power search with a conjugate match of the bench antenna at the typical corner, and rewrites benches/antenna.spice, which is committed.
+`.ci/run` then writes the datasheet from that run (`make datasheet`) and says whether the committed copy equals it.
 
-## 7. Whole-circuit run time
+Run the tests alone with `make test`. `make model` fits the model at tt, ss_cold and ff_hot and writes the rails and the efficiency against available power from -25 to +10 dBm into build/model/. `make testmode` runs the controller's Icarus bench and then the OpenROAD flow through flow/run.sh. `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run` of signoff/frontend.toml and the model's sweeps, and makes either one first where it does not exist. `make layout` draws the multiplier and the limiter, runs their own configurations (DRC, LVS, extraction and the block's row on the extracted netlist) and writes the two layout pictures. Other targets are `make sizing N=1..5 IDC=3u VDC=1.2`, `make match`, `make typ`, `make corners`, `make mc` and `make crossings`. `make match` is run by hand after a change to the multiplier or the limiter. It extracts both, alternates a threshold power search with a conjugate match of the bench antenna at the typical corner, and rewrites benches/antenna.spice, which is committed.
 
-One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search, the longest serial run, took 226 s of CPU in the run of section 4, well under the 30 minutes that signoff allows one run.
+## 9. Whole-circuit run time
+
+One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search, the longest serial run, took 227 s of CPU in the run of section 6, well under the 30 minutes that signoff allows one run.
+
+In the run of section 6, the agreement bench, whose 8 us transistor run from RF onset is the longest new run, took 7.9 to 9.4 minutes of wall time per corner with its fits, the model bench 50 to 78 s per corner and the controller's flow 64 s. The model's sweeps and the datasheet added about 6 minutes after the sign-off runs.
