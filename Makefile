@@ -90,7 +90,7 @@ mc: all
 	for bench in por regulation limloop testload; do signoff sim signoff/frontend.toml $$bench --corner tt --samples 30 || exit 1; done
 
 # ------------------------------------------------------------------------------
-# Model sweeps, run outside CI
+# Model sweeps
 # ------------------------------------------------------------------------------
 
 # Each corner fits the model and writes build/model/sweep_CORNER.csv.
@@ -125,12 +125,12 @@ crossings: all
 # ------------------------------------------------------------------------------
 
 SIGNOFF_RUN = build/signoff/frontend
-SWEEPS      = $(addprefix build/model/sweep_,$(addsuffix .csv,tt ss_cold ff_hot))
+SWEEPS      = $(CORNERS:%=build/model/sweep_%.csv)
 
 # The datasheet reads the last full run and makes one only where none exists.
 # A run whose verdict is FAIL still leaves its figures, and the datasheet
 # shows the missed rows.
-$(SIGNOFF_RUN)/spec/values.csv: | netlists rtl $(LAYOUTS)
+$(SIGNOFF_RUN)/spec/values.csv: | all
 	signoff run signoff/frontend.toml -j $${JOBS:-4} || test -s $@
 
 # the model's sweeps, made once where none exist
