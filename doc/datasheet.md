@@ -216,4 +216,4 @@ The items below are missed in the run or not built yet, and stand in signoff/pen
 | crossing_limiter_clamp | clamp 1.856 V at 1 mA at ss_low_rc and 1.211 V at 1 uA at ff_high_rc: the pull-down resistor's spread widens the knee's spread to 0.645 V against the 0.58 V window |
 | crossing_limstep | limstep peak 2.030 V at sf_cold and 2.128 V at ss_low_rc, the same cause as limstep_peak |
 | crossing_vreg_step_on | vreg after the 3 uA step 1.122 to 1.138 V at every crossing, the same cause as vreg_step_on |
-| crossing_test_load | the test load reads 2.24 uA (ff_high_rc) to 3.96 uA (ss_low_rc) at the crossings, since the resistor's spread and the bias current's cancel only when process and passives move together; at fs_hot its block bench stalled on time steps and was stopped after 16 CPU minutes with no figure |
+| crossing_test_load | the test load reads 2.24 uA (ff_high_rc) to 3.96 uA (ss_low_rc) at the crossings, since the resistor's spread and the bias current's cancel only when process and passives move together; at fs_hot its block bench stalled on time steps and was stopped after 16 CPU minutes with no figure; of the three attempts at the test load recorded in the failure notes, the plain resistor misses the locked corners, the fed-back mirror misses at vraw 1.3 V, and the split resistor kept here misses at the crossings, and no attempt was made at the crossings themselves |
