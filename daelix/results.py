@@ -13,12 +13,21 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "schematic", "model": "model"}
 
-# Benches of the whole circuit, where the drawn blocks are extracted and the
-# other cells stay schematics, which signoff reports as schematic.
-CORE_BENCHES = {"rf", "overdrive", "onset", "overstep", "efficiency", "testmode"}
-LOGIC_BENCHES = {"logic_sim"}
-FLOW_BENCHES = {"logic_flow"}
-MODEL_BENCHES = {"model": "model", "agreement": "model against extracted core"}
+# Benches whose netlist signoff cannot name. The whole-circuit benches run the
+# extracted blocks with the other cells as schematics, which signoff reports
+# as schematic.
+BENCH_SOURCES = {
+    "rf":         "extracted core",
+    "overdrive":  "extracted core",
+    "onset":      "extracted core",
+    "overstep":   "extracted core",
+    "efficiency": "extracted core",
+    "testmode":   "extracted core",
+    "logic_sim":  "RTL",
+    "logic_flow": "routed layout",
+    "model":      "model",
+    "agreement":  "model against extracted core",
+}
 
 
 class ResultsError(Exception):
@@ -139,15 +148,7 @@ def limit_text(row):
 def source(row, netlists):
     """Netlist behind a row's figures, as the tables name it."""
     bench = row.get("figure", "").split(".")[0]
-    if bench in CORE_BENCHES:
-        return "extracted core"
-    if bench in LOGIC_BENCHES:
-        return "RTL"
-    if bench in FLOW_BENCHES:
-        return "routed layout"
-    if bench in MODEL_BENCHES:
-        return MODEL_BENCHES[bench]
-    return ", ".join(sorted(netlists))
+    return BENCH_SOURCES.get(bench, ", ".join(sorted(netlists)))
 
 
 def table(rows, values, status):
