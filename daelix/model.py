@@ -66,7 +66,8 @@ def die_lines(vref, load=ILOAD):
     ]
 
 
-def model_deck(setup, name, pav_dbm, stop, vectors, source=None):
+def model_deck(setup, name, pav_dbm, stop, vectors, blocks=None, uic=True):
+    """The model behind the antenna, as the front end or as the given blocks."""
     lines = [
         f"* model {name}",
         f".include {setup.folder / CARDS}",
@@ -74,10 +75,10 @@ def model_deck(setup, name, pav_dbm, stop, vectors, source=None):
         f".include {ANTENNA}",
         f".param pav_dbm = {pav_dbm}",
         ".option reltol=1e-4",
-        source or "xant    rf        0         antenna",
-        "xdut    rf 0 vraw vreg vref_die por_n frontend_model",
-    ] + die_lines(setup.vref)
-    return "\n".join(lines + control(vectors, f"tran 1p {stop:.6g} 0 {MAX_STEP} uic", name))
+        "xant    rf        0         antenna",
+    ] + (blocks or ["xdut    rf 0 vraw vreg vref_die por_n frontend_model"]) + die_lines(setup.vref)
+    analysis = f"tran 1p {stop:.6g} 0 {MAX_STEP}" + (" uic" if uic else "")
+    return "\n".join(lines + control(vectors, analysis, name))
 
 
 def transistor_deck(setup, name, stop):
@@ -190,21 +191,19 @@ def percent_error(model, reference):
 
 def sweep_deck(setup, name, level, vraw, vreg):
     """Model at one level, started from the previous level's rails."""
-    text = model_deck(setup, name, level, SWEEP_STEP, ["v(vraw)", "v(vreg)", "i(vout)"])
 
     # The blocks are placed one by one, so that the multiplier's output current
     # passes a 0 V source. Without uic the regulator's and the reset's states
     # start at their operating points.
-    blocks = "\n".join([
+    blocks = [
         "nmult   rf    vmult  0           multiplier_fit",
         "vout    vmult vraw   0",
         "nlim    vraw  0                  limiter_fit",
         "nreg    vraw  vreg   vref_die  0 regulator_fit",
         "npor    vreg  vref_die  por_n  0 por_fit",
         f".ic v(vraw)={vraw:.6f} v(vreg)={vreg:.6f}",
-    ])
-    text = text.replace("xdut    rf 0 vraw vreg vref_die por_n frontend_model", blocks)
-    return text.replace(f"{MAX_STEP} uic", MAX_STEP)
+    ]
+    return model_deck(setup, name, level, SWEEP_STEP, ["v(vraw)", "v(vreg)", "i(vout)"], blocks=blocks, uic=False)
 
 
 def sweep_level(setup, index, level, vraw, vreg):
