@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    = multiplier limiter bias regulator por testif
+CELLS    = multiplier limiter bias regulator por testif storage
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -16,7 +16,7 @@ CORNERS  = tt ss_cold ff_hot
 # xschem wants a writable ~/.xschem, and parallel runs share no undo files
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists rtl osdi testmode layout sizing match typ corners mc crossings model datasheet test check clean
+.PHONY: all netlists rtl osdi testmode layout sizing match typ corners mc crossings reader model datasheet test check clean
 
 # signoff reads the drawn blocks' GDS, so the build draws them
 all: netlists rtl osdi $(LAYOUTS)
@@ -68,7 +68,7 @@ layout: netlists $(LAYOUTS)
 N   ?= 1..5
 IDC ?= 3u
 VDC ?= 1.2
-BENCHES = rf overdrive onset overstep efficiency testmode testload por quiescent regulation regloop limloop limstep linestep loadstep startup
+BENCHES = rf overdrive onset overstep reader efficiency testmode testload por quiescent regulation regloop limloop limstep linestep loadstep startup drain
 
 sizing:
 	$(PYTHON) -m daelix.sizing --stages $(N) --idc $(IDC) --vdc $(VDC)
@@ -119,6 +119,14 @@ crossings: all
 	    signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
 	        --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1; true'
 	$(PYTHON) -m daelix.crossings build/crossings --output doc/crossings.rst
+
+# ------------------------------------------------------------------------------
+# Reader's long lows, run by hand outside CI
+# ------------------------------------------------------------------------------
+
+# 90% lows of 3.3 and 13.1 us at +10 dBm at each corner, into doc/ridethrough.csv
+reader: all
+	$(PYTHON) -m daelix.ridethrough --jobs $${JOBS:-2}
 
 # ------------------------------------------------------------------------------
 # Datasheet

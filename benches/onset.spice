@@ -15,9 +15,10 @@
 
 * From empty nodes at ff_hot the test load's long-channel diode stack stalled
 * the step control at 0.56 us (time step too small). A 1e15 ohm shunt on every
-* node lets it through. The gear method instead gave the same figures within
-* 0.6 mV.
-.option rshunt = 1e15
+* node lets it through. With the storage cell the trapezoidal rule stalled
+* again at 40 fs on a regulator node, so the deck integrates with gear, which
+* gave the same figures within 0.6 mV on the circuit without the storage.
+.option rshunt = 1e15 method = gear
 
 * ------------------------------------------------------------------------------
 * Antenna, die and tester
@@ -61,12 +62,12 @@ set num_threads = 1
 save v(vraw) v(vreg) v(por_n)
 
 * first step of 1 ps, as in the overdrive deck
-tran 1p 4u 0 27.3p uic
+tran 1p 8u 0 27.3p uic
 
 * A run that stops short prints no figure.
 let tend = 0
 let tend = vecmax(time)
-if tend < 3.999u
+if tend < 7.999u
   echo "onset: transient stopped at $&tend s"
   quit 1
 end

@@ -48,6 +48,9 @@ RESET_RAMP = 1e-3           # s, forced vreg from 0 to RESET_TOP
 RESET_TOP = 1.25            # V, above the release level at every corner
 RESET_FLOOR = 0.5           # V of vreg
 
+STORAGE_CURRENT = 100e-6    # A into the storage cell
+STORAGE_STOP = 1e-6         # s, about 1 V on 100 pF
+
 LIMITER_FLOOR = 1e-9        # A, smallest current fitted
 LIMITER_START = 1e-6        # A, first forced current
 LIMITER_TOP = 3e-3          # A, the limiter's working range
@@ -77,6 +80,7 @@ class Point:
 
 @dataclass
 class Fit:
+    storage: float = 0.0    # F
     multiplier: dict = field(default_factory=dict)
     limiter: dict = field(default_factory=dict)
     regulator: dict = field(default_factory=dict)
@@ -589,6 +593,31 @@ def fit_por(supply, vref):
 
 
 # ------------------------------------------------------------------------------
+# Storage
+# ------------------------------------------------------------------------------
+
+def storage_deck(setup, name):
+    body = [f"istore  0  vraw  {STORAGE_CURRENT}", "xstore  vraw  0  storage"]
+    return block_deck(setup, "storage", body, ["v(vraw)"], f"tran 1n {STORAGE_STOP:.6g} 0 1n uic", name)
+
+
+def measure_storage(setup):
+    time, waves = run(setup.folder, "storage", storage_deck(setup, "storage"), {"vraw": "v(vraw)"},
+                      stop=STORAGE_STOP)
+    return storage_capacitance(time, waves["vraw"], STORAGE_CURRENT)
+
+
+def storage_capacitance(time, vraw, current):
+    """Capacitance from the slope of a constant current's ramp."""
+    if len(time) < 3 or len(time) != len(vraw) or not np.all(np.isfinite(vraw)):
+        raise FitError("storage ramp is too short or holds a value that is not a number")
+    slope = np.polyfit(time, vraw, 1)[0]
+    if not slope * (time[-1] - time[0]) > 0.01:
+        raise FitError(f"storage ramp has no rising slope ({slope:.4g} V/s)")
+    return current / slope
+
+
+# ------------------------------------------------------------------------------
 # Model cards
 # ------------------------------------------------------------------------------
 
@@ -598,11 +627,16 @@ def model_cards(fit):
         params = getattr(fit, name)
         values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
         lines.append(f".model {name}_fit {name} ({values})")
+    lines += [".subckt storage_fit vraw vss", f"cstore  vraw  vss  {fit.storage:.6g}", ".ends storage_fit"]
     return "\n".join(lines) + "\n"
 
 
 def fit_all(setup, report=print):
     fit = Fit()
+    fit.storage = measure_storage(setup)
+    fit.figures["storage_pf"] = fit.storage * 1e12
+    report(f"storage: {fit.storage * 1e12:.4g} pF")
+
     stages = stage_count(setup.netlist)
     points, charges = measure_multiplier(setup)
     fit.multiplier, fit.figures["multiplier_rms"] = fit_multiplier(points, charges, stages)

@@ -26,7 +26,7 @@ ILOAD = 3e-6                # A
 VRAIL = 1.14                # V, regulated rail reached
 VRELEASE = 0.6              # V on por_n, as in the onset deck
 ONSET_STOP = 12e-6          # s of the model from RF onset
-AGREEMENT_STOP = 8e-6       # s of the transistors from RF onset
+AGREEMENT_STOP = 10e-6      # s of the transistors from RF onset
 SETTLE_SPAN = 2e-6          # s, tail that the settled rail is taken from
 
 HELD_DBM = -10.0
@@ -38,7 +38,7 @@ HELD_DRIFT = 0.01           # share between the last two windows
 SWEEP_DBM = np.arange(-25, 11, 1.0)
 SWEEP_STEP = 6e-6           # s at each level
 SWEEP_ATTEMPTS = 8          # runs at one level before it counts as unsettled
-SWEEP_HEADER = ("pav_dbm", "vraw_v", "vreg_v", "idc_ua", "efficiency_pct")
+SWEEP_HEADER = ("pav_dbm", "vraw_v", "vreg_v", "idc_ua", "dc_power_pct", "efficiency_pct")
 
 CARDS = "model_cards.spice"
 ANTENNA = ROOT / "benches" / "antenna.spice"
@@ -199,6 +199,7 @@ def sweep_deck(setup, name, level, vraw, vreg):
         "nmult   rf    vmult  0           multiplier_fit",
         "vout    vmult vraw   0",
         "nlim    vraw  0                  limiter_fit",
+        "xstore  vraw  0                  storage_fit",
         "nreg    vraw  vreg   vref_die  0 regulator_fit",
         "npor    vreg  vref_die  por_n  0 por_fit",
         f".ic v(vraw)={vraw:.6f} v(vreg)={vreg:.6f}",
@@ -232,11 +233,19 @@ def sweep_rows(setup, levels=SWEEP_DBM, report=None):
             vraw, vreg = (max(2 * now - before, 0.0) for now, before in zip(rows[-1][1:3], rows[-2][1:3]))
         settled = sweep_level(setup, index, level, vraw, vreg)
         vraw, vreg = settled["vraw"], settled["vreg"]
-        efficiency = 100 * vraw * settled["idc"] / watts(level)
-        rows.append((level, vraw, vreg, settled["idc"] * 1e6, efficiency))
+        rows.append(sweep_row(level, vraw, vreg, settled["idc"]))
         if report:
             report(f"{level:+.0f} dBm: vraw {vraw:.4f} V, vreg {vreg:.4f} V, idc {settled['idc'] * 1e6:.3f} uA")
     return rows
+
+
+def sweep_row(level, vraw, vreg, idc):
+    """One level of the sweep. The efficiency is the tag's load power over the
+    available power. The multiplier's DC power into vraw includes the shunt's
+    current and is given beside it."""
+    available = watts(level)
+    load = ILOAD * math.tanh(max(vreg, 0.0) / 0.05)
+    return (level, vraw, vreg, idc * 1e6, 100 * vraw * idc / available, 100 * vreg * load / available)
 
 
 def lowest_level(rows, vreg=VRAIL):
@@ -254,7 +263,8 @@ def write_sweep(rows, path):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(SWEEP_HEADER)
         for row in rows:
-            writer.writerow([f"{row[0]:.0f}", f"{row[1]:.4f}", f"{row[2]:.4f}", f"{row[3]:.4f}", f"{row[4]:.3f}"])
+            writer.writerow([f"{row[0]:.0f}", f"{row[1]:.4f}", f"{row[2]:.4f}", f"{row[3]:.4f}", f"{row[4]:.3f}",
+                             f"{row[5]:.4f}"])
 
 
 # ------------------------------------------------------------------------------

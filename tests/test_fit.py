@@ -152,6 +152,34 @@ def test_limiter_garbled_or_missing_input_fails():
 
 
 # ------------------------------------------------------------------------------
+# Storage
+# ------------------------------------------------------------------------------
+
+def test_storage_known_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    assert fit.storage_capacitance(time, 1e-4 * time / 100e-12, 1e-4) == pytest.approx(100e-12, rel=1e-6)
+
+    # twice the slope is half the capacitance
+    assert fit.storage_capacitance(time, 2e-4 * time / 100e-12, 1e-4) == pytest.approx(50e-12, rel=1e-6)
+
+
+def test_storage_falling_short_or_garbled_ramp_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    for vraw in (1.0 - time * 1e6, np.full_like(time, 0.5), np.where(time > 5e-7, np.nan, time * 1e6)):
+        with pytest.raises(fit.FitError):
+            fit.storage_capacitance(time, vraw, 1e-4)
+    with pytest.raises(fit.FitError):
+        fit.storage_capacitance(time[:2], time[:2], 1e-4)
+
+
+def test_model_cards_carry_the_storage():
+    cards = fit.model_cards(fit.Fit(storage=1.02e-10, multiplier={"a": 1}, limiter={"b": 2}, regulator={"c": 3},
+                                    por={"d": 4}))
+    assert ".subckt storage_fit vraw vss" in cards
+    assert "cstore  vraw  vss  1.02e-10" in cards
+
+
+# ------------------------------------------------------------------------------
 # Regulator and reset
 # ------------------------------------------------------------------------------
 
@@ -267,10 +295,22 @@ def test_percent_error_is_a_magnitude_in_both_orders():
 
 def test_sweep_file_format(tmp_path):
     path = tmp_path / "sweep_tt.csv"
-    model.write_sweep([(-6.0, 1.556, 1.19, 52.1, 32.4)], path)
+    model.write_sweep([(-6.0, 1.556, 1.19, 52.1, 32.4, 1.4213)], path)
     lines = path.read_text().splitlines()
-    assert lines[0] == "pav_dbm,vraw_v,vreg_v,idc_ua,efficiency_pct"
-    assert lines[1] == "-6,1.5560,1.1900,52.1000,32.400"
+    assert lines[0] == "pav_dbm,vraw_v,vreg_v,idc_ua,dc_power_pct,efficiency_pct"
+    assert lines[1] == "-6,1.5560,1.1900,52.1000,32.400,1.4213"
+
+
+def test_sweep_efficiency_is_the_load_power():
+    # -6 dBm is 251.2 uW; 1.2 V at 3 uA is 3.6 uW, and 1.5 V at 40 uA is 60 uW
+    level, vraw, vreg, idc_ua, dc_power, efficiency = model.sweep_row(-6.0, 1.5, 1.2, 40e-6)
+    assert efficiency == pytest.approx(100 * 3.6e-6 / 251.19e-6, rel=1e-3)
+    assert dc_power == pytest.approx(100 * 60e-6 / 251.19e-6, rel=1e-3)
+    assert idc_ua == pytest.approx(40)
+
+    # a rail at half the level gives half the load power, and an empty one none
+    assert model.sweep_row(-6.0, 1.5, 0.6, 40e-6)[5] == pytest.approx(efficiency / 2, rel=1e-3)
+    assert model.sweep_row(-6.0, 0.0, 0.0, 0.0)[5] == 0
 
 
 def test_commands_outside_signoff_fail(monkeypatch):
