@@ -16,11 +16,11 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from daelix import fit, results
+from daelix import fit, results, ridethrough
 from daelix.crossings import CrossingError, read_table
 
 CORNERS = results.CORNERS
-SWEEP_COLUMNS = ["pav_dbm", "vraw_v", "vreg_v", "idc_ua", "efficiency_pct"]
+SWEEP_COLUMNS = ["pav_dbm", "vraw_v", "vreg_v", "idc_ua", "dc_power_pct", "efficiency_pct"]
 WAVE_BENCHES = {"reset": ("por", "por_release", ["vrise", "vfall"]),
                 "onset": ("onset", "onset_vreg_high", ["t_rail_us", "t_por_us"])}
 WAVE_NAMES = ["vraw", "vreg", "por_n"]
@@ -143,20 +143,20 @@ class Run:
     def value(self, name):
         """Worst figure with its unit."""
         if not self.has_figure(name):
-            return "no figure yet (section 10)"
+            return "no figure yet (section 11)"
         return f"{number(self.worst(name))}{self.unit(name)}"
 
     def quote(self, name):
         """Worst figure with its unit and where it was found."""
         if not self.has_figure(name):
-            return "no figure yet (section 10)"
+            return "no figure yet (section 11)"
         line = self.line(name)
         return f"{number(float(line['Worst']))}{self.unit(name)} ({line['Where']})"
 
     def span(self, name):
         """Least to greatest figure over the corners and conditions, with its unit."""
         if not self.has_figure(name):
-            return "no figure yet (section 10)"
+            return "no figure yet (section 11)"
         line = self.line(name)
         least, greatest = float(line["Least"]), float(line["Greatest"])
         if least == greatest:
@@ -170,7 +170,7 @@ class Run:
         else:
             text = re.sub(r" on the [\w ]+$", "", re.sub(r" \(stretch\)$", "", line["Status"]))
         if name in self.pending:
-            text += " (section 10)"
+            text += " (section 11)"
         if row.get("stretch"):
             text += " (stretch)"
         return text
@@ -395,16 +395,23 @@ def plot_rails(sweeps, path, credit):
     save(plt, figure, path, credit)
 
 
-def plot_efficiency(sweeps, path, credit):
+def regulated(sweep, bound):
+    """The specification's efficiency where vreg holds its bound, else nan."""
+    return np.where(sweep["vreg_v"] >= bound, sweep["efficiency_pct"], np.nan)
+
+
+def plot_efficiency(sweeps, path, credit, bound):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.17)
     for corner, sweep in sweeps.items():
-        axes.plot(sweep["pav_dbm"], sweep["efficiency_pct"], color=COLOURS[corner], label=corner)
+        axes.plot(sweep["pav_dbm"], regulated(sweep, bound), color=COLOURS[corner], label=f"efficiency {corner}")
+        axes.plot(sweep["pav_dbm"], sweep["dc_power_pct"], color=COLOURS[corner], linestyle="--",
+                  label=f"DC power into vraw {corner}")
     axes.set_xlabel("available power (dBm)")
-    axes.set_ylabel("efficiency (%)")
-    axes.set_title("Output power over available power (model)")
-    axes.legend(loc="upper right", fontsize=7)
+    axes.set_ylabel("share of available power (%)")
+    axes.set_title("Load power and multiplier DC power over available power (model)")
+    axes.legend(ncol=2, loc="upper right", fontsize=7)
     save(plt, figure, path, credit)
 
 
@@ -462,7 +469,7 @@ def row_table(run, names):
 def model_times(run):
     if not (run.has_figure("startup_rail") or run.has_figure("startup_release")):
         return "The specification's start-up times are judged on the model, whose rows have no figure yet " \
-               "(section 10)."
+               "(section 11)."
     return (f"The specification's start-up times are judged on the model, where the time to the rail reads "
             f"{run.quote('startup_rail')} and the time to release {run.quote('startup_release')}.")
 
@@ -506,6 +513,10 @@ class Inputs:
         self.ports = read_ports(args.top, "frontend")
         if set(self.ports) != set(PINS):
             raise DatasheetError(f"{args.top}: ports {self.ports} differ from the pin table")
+        try:
+            self.ride_source, self.ride = ridethrough.read_table(args.ridethrough)
+        except ridethrough.RideError as error:
+            raise DatasheetError(str(error)) from None
         self.controller = read_controller(args.controller)
         self.liberty = slowest_liberty(args.pdk_root)
         for cell in LAYOUTS:
@@ -539,7 +550,7 @@ def write(inputs, output):
     sweep_names = ", ".join(f"sweep_{corner}.csv" for corner in CORNERS)
     model_credit = f"model (make model): {args.sweeps}/{sweep_names}"
     plot_rails(inputs.sweeps, folder / "datasheet_rails.png", model_credit)
-    plot_efficiency(inputs.sweeps, folder / "datasheet_efficiency.png", model_credit)
+    plot_efficiency(inputs.sweeps, folder / "datasheet_efficiency.png", model_credit, vreg["min"])
     credits = {plot: f"{sources[plot]} at tt: bench {bench} of signoff run {args.config} ({args.run})"
                for plot, (bench, _, _) in WAVE_BENCHES.items()}
     plot_reset(inputs.waves["reset"], folder / "datasheet_reset.png", credits["reset"], sources["reset"])
@@ -613,6 +624,10 @@ def document(inputs, facts, sources, pav):
     text.append("### 4.1 Rows of the specification\n")
     text.append("The specification's rows are listed below.\n")
     text.append(row_table(run, inputs.locked) + "\n")
+    text.append(f"model_agreement compares the settled raw rails at {dbm(pav)}, where the model's rail and the "
+                "transistors' both sit on the limiter's clamp, and the model's clamp is fitted to the same "
+                "extracted limiter, so its figure is small for that reason. The multiplier's own agreement is "
+                "the design row model_held_current below.\n")
     text.append("### 4.2 Rows of the design\n")
     text.append("The design adds the rows below on device stress, the limiter's clamp, the reset's edges, "
                 "load and power steps and the test interface.\n")
@@ -621,12 +636,15 @@ def document(inputs, facts, sources, pav):
     # typical characteristics
     text.append("## 5 Typical characteristics\n")
     text.append(f"The rails and the efficiency against available power come from the model, fitted at each "
-                f"corner by `make model`. The table below gives the lowest available power that holds vreg "
-                f"at {plain(vreg['min'])} V, the rails and the efficiency at {dbm(pav)} and the "
-                f"peak efficiency of each corner's sweep.\n")
+                f"corner by `make model`. The efficiency is the tag's load power (vreg at {facts['iload']} uA) "
+                f"over the available power, and it is given only where vreg holds {plain(vreg['min'])} V. The "
+                f"multiplier's DC power into vraw, over the same available power, includes the shunt's current "
+                f"and is given beside it. The table below gives the lowest available power that holds vreg at "
+                f"{plain(vreg['min'])} V, the rails, the efficiency and the DC power into vraw at {dbm(pav)}, and "
+                f"each corner's peak efficiency.\n")
     model = [f"| Corner | Lowest power for {plain(vreg['min'])} V (dBm) | vraw at {dbm(pav)} (V) | "
-             f"vreg at {dbm(pav)} (V) | Efficiency at {dbm(pav)} (%) | Peak efficiency (%) | "
-             f"Peak at (dBm) |", "|---|---|---|---|---|---|---|"]
+             f"vreg at {dbm(pav)} (V) | Efficiency at {dbm(pav)} (%) | DC power into vraw at {dbm(pav)} (%) | "
+             f"Peak efficiency (%) | Peak at (dBm) |", "|---|---|---|---|---|---|---|---|"]
     for corner, sweep in inputs.sweeps.items():
         power = sweep["pav_dbm"]
         lowest = threshold_power(power, sweep["vreg_v"], vreg["min"])
@@ -636,11 +654,18 @@ def document(inputs, facts, sources, pav):
             lowest_text = f"{number(lowest)} or less"
         else:
             lowest_text = number(lowest)
-        peak = int(np.argmax(sweep["efficiency_pct"]))
+        efficiency = regulated(sweep, vreg["min"])
+        if np.all(np.isnan(efficiency)):
+            peak_text = "none, vreg never holds"
+            peak_power = "n/a"
+        else:
+            peak = int(np.nanargmax(efficiency))
+            peak_text, peak_power = number(efficiency[peak]), plain(power[peak])
+        at_level = at_power(power, efficiency, pav)
         model.append(f"| {corner} | {lowest_text} | {number(at_power(power, sweep['vraw_v'], pav))} | "
                      f"{number(at_power(power, sweep['vreg_v'], pav))} | "
-                     f"{number(at_power(power, sweep['efficiency_pct'], pav))} | "
-                     f"{number(sweep['efficiency_pct'][peak])} | {plain(power[peak])} |")
+                     f"{'n/a' if np.isnan(at_level) else number(at_level)} | "
+                     f"{number(at_power(power, sweep['dc_power_pct'], pav))} | {peak_text} | {peak_power} |")
     text.append("\n".join(model) + "\n")
     text.append(f"On transistors, with the extracted core at the typical corner, the efficiency row reads "
                 f"{run.value('efficiency')} and the sensitivity row {run.value('sensitivity')}.\n")
@@ -652,7 +677,9 @@ def document(inputs, facts, sources, pav):
                             f"vraw (solid) and vreg (dashed) against available power at tt, ss_cold and ff_hot, "
                             f"from the model ({args.sweeps}/sweep_CORNER.csv, `make model`).") + "\n")
     text.append(figure_line(2, "datasheet_efficiency.png",
-                            f"Output power over available power at tt, ss_cold and ff_hot, from the model "
+                            f"Efficiency (solid, where vreg holds {plain(vreg['min'])} V) and the multiplier's DC "
+                            f"power into vraw, shunt included (dashed), over available power at tt, ss_cold and "
+                            f"ff_hot, from the model "
                             f"({args.sweeps}/sweep_CORNER.csv, `make model`).") + "\n")
 
     # start-up and reset
@@ -702,10 +729,36 @@ def document(inputs, facts, sources, pav):
                 f"alone on the storage capacitor peaks at {run.quote('limstep_peak')} after a current step. "
                 f"Device stress after the step reaches {run.quote('step_device_stress')}.\n")
 
+    # reader's field
+    text.append("## 8 Reader's field\n")
+    text.append("A reader talks to its tags by dropping its carrier (EPC UHF Gen2, ISO/IEC 18000-63: lows of "
+                "80 to 100% depth, 2 to 13 us wide, with edges down to nanoseconds). Through a low the raw rail "
+                "carries the load, the front end's own draw and the multiplier's reverse leakage on its storage "
+                "alone, and on the carrier's return the multiplier charges it at up to a few milliamperes.\n")
+    text.append(f"The sign-off run puts one 100% low of 2 us with 20 ns edges into a settled tag with "
+                f"{facts['iload']} uA on vreg (bench reader). From the low to the end of the run vreg stays "
+                f"above {run.quote('reader_vreg_low')} and below {run.quote('reader_vreg_high')}, and por_n "
+                f"over vreg stays above {run.quote('reader_reset')}, where a reset reads below one half. At "
+                f"+10 dBm the raw rail peaks at {run.quote('reader_vraw')} and the largest voltage across a "
+                f"multiplier device at {run.quote('reader_device_stress')}.\n")
+    ride = inputs.ride
+    table = ["| Corner | Low (us) | Depth | Available (dBm) | Highest vraw (V) | Lowest vreg (V) | "
+             "Highest vreg (V) | Reset held | Result |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in ride:
+        table.append(f"| {row['corner']} | {row['pw_us']} | {row['depth']} | {row['pav_dbm']} | "
+                     f"{row['vraw_max_v'] or 'n/a'} | {row['vreg_min_v'] or 'n/a'} | {row['vreg_max_v'] or 'n/a'} | "
+                     f"{row['reset_held'] or 'n/a'} | {row['status']} |")
+    text.append(f"The longest low at Tari 6.25 us (3.3 us) and the longest at Tari 25 us (13.1 us, which also "
+                f"stands for the 12.5 us delimiter) are run outside CI by `make reader` at 90% depth, where "
+                f"the carrier keeps a hundredth of its power. The table below is {args.ridethrough}, written "
+                f"by python3 -m daelix.ridethrough from those runs on commit {inputs.ride_source}, and lists "
+                f"every case, failures included.\n")
+    text.append("\n".join(table) + "\n")
+
     # test mode
     controller = inputs.controller
     liberty_volts, liberty_name = inputs.liberty
-    text.append("## 8 Test mode\n")
+    text.append("## 9 Test mode\n")
     text.append(f"Test mode is entered with the RF off and the raw rail forced by the tester. After por_n rises "
                 f"and at least {controller['idle']} idle clocks, the controller shifts test_data in on each "
                 f"rising edge of test_clk, most significant bit first, and the {controller['key_bits']}-bit "
@@ -738,7 +791,7 @@ def document(inputs, facts, sources, pav):
                 f"cells at {facts['vreg_low']} V.\n")
 
     # layout
-    text.append("## 9 Layout\n")
+    text.append("## 10 Layout\n")
     text.append("The multiplier and the limiter are drawn by one Magic Tcl script each with the kit's device "
                 "generators. Each is checked alone by its own configuration (DRC, LVS and capacitance-only "
                 "extraction), and every whole-circuit row simulates their extracted netlists. The pictures "
@@ -747,7 +800,7 @@ def document(inputs, facts, sources, pav):
     text.append(figure_line(6, "limiter_layout.png", "Limiter layout, from its GDS.") + "\n")
 
     # limits not met
-    text.append("## 10 Limits not met\n")
+    text.append("## 11 Limits not met\n")
     text.append(f"The items below are missed in the run or not built yet, and stand in {args.pending} with "
                 f"their best figures.\n")
     pending = ["| Item | Best figure or state |", "|---|---|"]
@@ -769,6 +822,7 @@ def main(argv=None):
     parser.add_argument("--antenna", default="benches/antenna.spice")
     parser.add_argument("--top", default="spice/frontend.spice")
     parser.add_argument("--controller", default="rtl/testmode.sv")
+    parser.add_argument("--ridethrough", default="doc/ridethrough.csv", help="table of make reader")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
     parser.add_argument("--output", default="doc/datasheet.md")
     args = parser.parse_args(argv)

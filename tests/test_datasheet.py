@@ -42,9 +42,9 @@ def test_run_quotes_worst_span_and_status():
     assert run.quote("por_release") == "1.055 V (ss_cold)"
     assert run.span("por_release") == "1.043 to 1.055 V"
     assert run.status("por_release") == "met"
-    assert run.status("vreg_step_on") == "missed (section 10)"
-    assert run.status("model_agreement") == "not measured (section 10)"
-    assert run.quote("model_agreement") == "no figure yet (section 10)"
+    assert run.status("vreg_step_on") == "missed (section 11)"
+    assert run.status("model_agreement") == "not measured (section 11)"
+    assert run.quote("model_agreement") == "no figure yet (section 11)"
     with pytest.raises(datasheet.DatasheetError):
         run.worst("model_agreement")
 
@@ -53,7 +53,7 @@ def test_row_missing_from_run_fails_unless_pending():
     rows = [{"name": "vreg", "about": "Regulated rail", "figure": "rf.vreg", "min": 1.14, "max": 1.26}]
     with pytest.raises(datasheet.DatasheetError, match="not pending"):
         datasheet.Run(rows, {}, {}).quote("vreg")
-    assert datasheet.Run(rows, {}, {}, [("frontend:spec:vreg", "open")]).status("vreg") == "no figure (section 10)"
+    assert datasheet.Run(rows, {}, {}, [("frontend:spec:vreg", "open")]).status("vreg") == "no figure (section 11)"
 
 
 @pytest.mark.parametrize("text", [
@@ -89,15 +89,23 @@ def test_pending_without_reason_fails(tmp_path):
 def test_sweep_read_right():
     sweep = datasheet.read_sweep(SWEEPS / "sweep_tt.csv")
     assert sweep["pav_dbm"][0] == -25 and sweep["pav_dbm"][-1] == 10 and len(sweep["pav_dbm"]) == 36
-    assert sweep["vraw_v"][7] == pytest.approx(1.3) and sweep["efficiency_pct"][0] == pytest.approx(23.437)
+    assert sweep["vraw_v"][7] == pytest.approx(1.3) and sweep["dc_power_pct"][0] == pytest.approx(23.437)
+    assert sweep["efficiency_pct"][0] == pytest.approx(50.3466)
+
+
+def test_efficiency_only_where_vreg_holds():
+    sweep = {"vreg_v": np.array([1.0, 1.14, 1.2]), "efficiency_pct": np.array([30.0, 20.0, 2.0])}
+    efficiency = datasheet.regulated(sweep, 1.14)
+    assert np.isnan(efficiency[0]) and efficiency[1] == 20.0 and efficiency[2] == 2.0
 
 
 @pytest.mark.parametrize("text", [
     "pav_dbm,vraw_v,vreg_v,idc_ua\n-6,1.5,1.2,3\n-5,1.5,1.2,3\n",
-    "pav_dbm,vraw_v,vreg_v,idc_ua,efficiency_pct\n-6,1.5,1.2,3,20\n-5,1.5,,3,18\n",
-    "pav_dbm,vraw_v,vreg_v,idc_ua,efficiency_pct\n-6,1.5,1.2,3,20\n-7,1.5,1.2,3,18\n",
-    "pav_dbm,vraw_v,vreg_v,idc_ua,efficiency_pct\n-6,1.5,1.2,3,20\n",
-    "pav_dbm,vraw_v,vreg_v,idc_ua,efficiency_pct\n-6,1.5,1.2,3,nan\n-5,1.5,1.2,3,18\n",
+    "pav_dbm,vraw_v,vreg_v,idc_ua,efficiency_pct\n-6,1.5,1.2,3,20\n-5,1.5,1.2,3,18\n",
+    "pav_dbm,vraw_v,vreg_v,idc_ua,dc_power_pct,efficiency_pct\n-6,1.5,1.2,3,20,1.4\n-5,1.5,,3,18,1.3\n",
+    "pav_dbm,vraw_v,vreg_v,idc_ua,dc_power_pct,efficiency_pct\n-6,1.5,1.2,3,20,1.4\n-7,1.5,1.2,3,18,1.3\n",
+    "pav_dbm,vraw_v,vreg_v,idc_ua,dc_power_pct,efficiency_pct\n-6,1.5,1.2,3,20,1.4\n",
+    "pav_dbm,vraw_v,vreg_v,idc_ua,dc_power_pct,efficiency_pct\n-6,1.5,1.2,3,nan,1.4\n-5,1.5,1.2,3,18,1.3\n",
 ])
 def test_garbled_sweep_fails(tmp_path, text):
     path = tmp_path / "sweep_tt.csv"
@@ -238,7 +246,8 @@ def generate(tmp_path, name, **changes):
         shutil.copy(ROOT / "doc" / f"{cell}_layout.png", doc)
     arguments = {"--run": run, "--sweeps": SWEEPS, "--pdk-root": pdk, "--pending": ROOT / "signoff" / "pending",
                  "--antenna": ROOT / "benches" / "antenna.spice", "--top": ROOT / "spice" / "frontend.spice",
-                 "--controller": ROOT / "rtl" / "testmode.sv", "--output": doc / "datasheet.md"}
+                 "--controller": ROOT / "rtl" / "testmode.sv", "--output": doc / "datasheet.md",
+                 "--ridethrough": CASES / "ridethrough.csv"}
     arguments.update(changes)
     argv = [str(ROOT / "signoff" / "frontend.toml")]
     for option, value in arguments.items():
@@ -253,7 +262,7 @@ def test_datasheet_is_whole_and_repeatable(tmp_path):
     assert code == 0
     text = (first / "datasheet.md").read_text()
     assert text == (second / "datasheet.md").read_text()
-    for number in range(1, 11):
+    for number in range(1, 12):
         assert f"\n## {number} " in text
     for key, _ in datasheet.read_pending(ROOT / "signoff" / "pending"):
         assert f"| {key} |" in text
