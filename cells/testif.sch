@@ -489,7 +489,7 @@ C {devices/lab_pin.sym} 2060 1730 2 0 {name=lMPbuf4_d lab=buf_ob}
 C {devices/lab_pin.sym} 2020 1700 0 0 {name=lMPbuf4_g lab=buf_nd}
 C {devices/lab_pin.sym} 2060 1670 2 0 {name=lMPbuf4_s lab=vraw}
 C {devices/lab_pin.sym} 2060 1700 2 0 {name=lMPbuf4_b lab=vraw}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1960 0 0 {name=MPbufo L=1 W=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1960 0 0 {name=MPbufo L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1990 2 0 {name=lMPbufo_d lab=probe}
 C {devices/lab_pin.sym} -20 1960 0 0 {name=lMPbufo_g lab=buf_ob}
 C {devices/lab_pin.sym} 20 1930 2 0 {name=lMPbufo_s lab=vraw}
@@ -551,13 +551,13 @@ C {devices/lab_pin.sym} 3140 1310 0 0 {name=lRLb_p lab=load_mid}
 C {devices/lab_pin.sym} 3140 1370 0 0 {name=lRLb_m lab=vss}
 C {devices/lab_pin.sym} 3120 1340 0 0 {name=lRLb_b lab=vss}
 T {the trim current lifts load_mid, 0.6 V leaves the mirror room at vraw 1.3 V} 3200 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 1340 0 0 {name=MPtrimd L=4 W=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 1340 0 0 {name=MPtrimd L=4 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3500 1370 2 0 {name=lMPtrimd_d lab=trim_d}
 C {devices/lab_pin.sym} 3460 1340 0 0 {name=lMPtrimd_g lab=trim_d}
 C {devices/lab_pin.sym} 3500 1310 2 0 {name=lMPtrimd_s lab=vraw}
 C {devices/lab_pin.sym} 3500 1340 2 0 {name=lMPtrimd_b lab=vraw}
 T {LVT L 4 diode, two fingers} 3540 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MPtrim L=4 W=24 nf=24 ad=6.96 as=6.96 pd=61.92 ps=61.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MPtrim L=4 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1530 2 0 {name=lMPtrim_d lab=load_mid}
 C {devices/lab_pin.sym} 2780 1500 0 0 {name=lMPtrim_g lab=trim_d}
 C {devices/lab_pin.sym} 2820 1470 2 0 {name=lMPtrim_s lab=vraw}
