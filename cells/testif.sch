@@ -328,24 +328,6 @@ C {devices/lab_pin.sym} 2080 830 2 0 {name=lcw_probe_p lab=probe}
 C {devices/lab_pin.sym} 2080 890 2 0 {name=lcw_probe_m lab=vss}
 T {wire estimate} 2110 850 0 0 0.2 0.2 {}
 T {Test load} 2800 620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MNref L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 670 2 0 {name=lMNref_d lab=ib_load}
-C {devices/lab_pin.sym} 2780 700 0 0 {name=lMNref_g lab=load_en_h}
-C {devices/lab_pin.sym} 2820 730 2 0 {name=lMNref_s lab=ng}
-C {devices/lab_pin.sym} 2820 700 2 0 {name=lMNref_b lab=vss}
-T {cuts ib_load while the load is off, so the idle current stays leakage} 2860 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3140 700 0 0 {name=MPref L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 730 2 0 {name=lMPref_d lab=ib_load}
-C {devices/lab_pin.sym} 3120 700 0 0 {name=lMPref_g lab=load_en_hb}
-C {devices/lab_pin.sym} 3160 670 2 0 {name=lMPref_s lab=ng}
-C {devices/lab_pin.sym} 3160 700 2 0 {name=lMPref_b lab=vraw}
-T {PMOS half passes 100 nA where the NMOS lacks Vgs at ss_cold} 3200 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 700 0 0 {name=MNoff L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 670 2 0 {name=lMNoff_d lab=ng}
-C {devices/lab_pin.sym} 3460 700 0 0 {name=lMNoff_g lab=load_en_hb}
-C {devices/lab_pin.sym} 3500 730 2 0 {name=lMNoff_s lab=vss}
-C {devices/lab_pin.sym} 3500 700 2 0 {name=lMNoff_b lab=vss}
-T {grounds the mirror gate, so the sink is really off} 3540 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3820 700 0 0 {name=MPout L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3840 730 2 0 {name=lMPout_d lab=sink}
 C {devices/lab_pin.sym} 3800 700 0 0 {name=lMPout_g lab=load_en_hb}
@@ -356,57 +338,6 @@ C {devices/capa.sym} 2800 860 0 0 {name=cw_ib_load m=1 value=20f footprint=1206 
 C {devices/lab_pin.sym} 2800 830 2 0 {name=lcw_ib_load_p lab=ib_load}
 C {devices/lab_pin.sym} 2800 890 2 0 {name=lcw_ib_load_m lab=vss}
 T {wire estimate} 2830 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3140 860 0 0 {name=cw_ng m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3140 830 2 0 {name=lcw_ng_p lab=ng}
-C {devices/lab_pin.sym} 3140 890 2 0 {name=lcw_ng_m lab=vss}
-T {wire estimate} 3170 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 860 0 0 {name=MNdiodea L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 830 2 0 {name=lMNdiodea_d lab=ng}
-C {devices/lab_pin.sym} 3460 860 0 0 {name=lMNdiodea_g lab=ng}
-C {devices/lab_pin.sym} 3500 890 2 0 {name=lMNdiodea_s lab=diode_1}
-C {devices/lab_pin.sym} 3500 860 2 0 {name=lMNdiodea_b lab=vss}
-T {unit of 3 in series, W/L 0.75/16 each: Vov 0.3 V at 100 nA, load within 0.5% sigma} 3540 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 860 0 0 {name=MNdiodeb L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 830 2 0 {name=lMNdiodeb_d lab=diode_1}
-C {devices/lab_pin.sym} 3800 860 0 0 {name=lMNdiodeb_g lab=ng}
-C {devices/lab_pin.sym} 3840 890 2 0 {name=lMNdiodeb_s lab=diode_2}
-C {devices/lab_pin.sym} 3840 860 2 0 {name=lMNdiodeb_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1020 0 0 {name=MNdiodec L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 990 2 0 {name=lMNdiodec_d lab=diode_2}
-C {devices/lab_pin.sym} 2780 1020 0 0 {name=lMNdiodec_g lab=ng}
-C {devices/lab_pin.sym} 2820 1050 2 0 {name=lMNdiodec_s lab=vss}
-C {devices/lab_pin.sym} 2820 1020 2 0 {name=lMNdiodec_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1020 0 0 {name=MNsink1a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 990 2 0 {name=lMNsink1a_d lab=trim_d}
-C {devices/lab_pin.sym} 3120 1020 0 0 {name=lMNsink1a_g lab=ng}
-C {devices/lab_pin.sym} 3160 1050 2 0 {name=lMNsink1a_s lab=sink1_1}
-C {devices/lab_pin.sym} 3160 1020 2 0 {name=lMNsink1a_b lab=vss}
-T {two units as the diode: 200 nA into the trim mirror} 3200 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1020 0 0 {name=MNsink1b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 990 2 0 {name=lMNsink1b_d lab=sink1_1}
-C {devices/lab_pin.sym} 3460 1020 0 0 {name=lMNsink1b_g lab=ng}
-C {devices/lab_pin.sym} 3500 1050 2 0 {name=lMNsink1b_s lab=sink1_2}
-C {devices/lab_pin.sym} 3500 1020 2 0 {name=lMNsink1b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 1020 0 0 {name=MNsink1c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 990 2 0 {name=lMNsink1c_d lab=sink1_2}
-C {devices/lab_pin.sym} 3800 1020 0 0 {name=lMNsink1c_g lab=ng}
-C {devices/lab_pin.sym} 3840 1050 2 0 {name=lMNsink1c_s lab=vss}
-C {devices/lab_pin.sym} 3840 1020 2 0 {name=lMNsink1c_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1180 0 0 {name=MNsink2a L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1150 2 0 {name=lMNsink2a_d lab=trim_d}
-C {devices/lab_pin.sym} 2780 1180 0 0 {name=lMNsink2a_g lab=ng}
-C {devices/lab_pin.sym} 2820 1210 2 0 {name=lMNsink2a_s lab=sink2_1}
-C {devices/lab_pin.sym} 2820 1180 2 0 {name=lMNsink2a_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1180 0 0 {name=MNsink2b L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1150 2 0 {name=lMNsink2b_d lab=sink2_1}
-C {devices/lab_pin.sym} 3120 1180 0 0 {name=lMNsink2b_g lab=ng}
-C {devices/lab_pin.sym} 3160 1210 2 0 {name=lMNsink2b_s lab=sink2_2}
-C {devices/lab_pin.sym} 3160 1180 2 0 {name=lMNsink2b_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1180 0 0 {name=MNsink2c L=16 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 1150 2 0 {name=lMNsink2c_d lab=sink2_2}
-C {devices/lab_pin.sym} 3460 1180 0 0 {name=lMNsink2c_g lab=ng}
-C {devices/lab_pin.sym} 3500 1210 2 0 {name=lMNsink2c_s lab=vss}
-C {devices/lab_pin.sym} 3500 1180 2 0 {name=lMNsink2c_b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MNtest_clk1 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 670 2 0 {name=lMNtest_clk1_d lab=test_clk}
 C {devices/lab_pin.sym} 4180 700 0 0 {name=lMNtest_clk1_g lab=vreg}
@@ -541,38 +472,17 @@ C {devices/capa.sym} 1200 2220 0 0 {name=cw_buf_cz m=1 value=2f footprint=1206 d
 C {devices/lab_pin.sym} 1200 2190 2 0 {name=lcw_buf_cz_p lab=buf_cz}
 C {devices/lab_pin.sym} 1200 2250 2 0 {name=lcw_buf_cz_m lab=vss}
 T {wire estimate} 1230 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 1340 0 0 {name=RLa W=0.35 L=139 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 1340 0 0 {name=RLa W=0.35 L=305 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 1310 0 0 {name=lRLa_p lab=load_top}
 C {devices/lab_pin.sym} 2800 1370 0 0 {name=lRLa_m lab=load_mid}
 C {devices/lab_pin.sym} 2780 1340 0 0 {name=lRLa_b lab=vss}
-T {139 kohm over 138 kohm: 3 uA less the trim share from vreg} 2860 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3140 1340 0 0 {name=RLb W=0.35 L=138 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3140 1310 0 0 {name=lRLb_p lab=load_mid}
-C {devices/lab_pin.sym} 3140 1370 0 0 {name=lRLb_m lab=vss}
-C {devices/lab_pin.sym} 3120 1340 0 0 {name=lRLb_b lab=vss}
-T {the trim current lifts load_mid, 0.6 V leaves the mirror room at vraw 1.3 V} 3200 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 1340 0 0 {name=MPtrimd L=4 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3500 1370 2 0 {name=lMPtrimd_d lab=trim_d}
-C {devices/lab_pin.sym} 3460 1340 0 0 {name=lMPtrimd_g lab=trim_d}
-C {devices/lab_pin.sym} 3500 1310 2 0 {name=lMPtrimd_s lab=vraw}
-C {devices/lab_pin.sym} 3500 1340 2 0 {name=lMPtrimd_b lab=vraw}
-T {LVT L 4 diode, two fingers} 3540 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MPtrim L=4 W=24 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1530 2 0 {name=lMPtrim_d lab=load_mid}
-C {devices/lab_pin.sym} 2780 1500 0 0 {name=lMPtrim_g lab=trim_d}
-C {devices/lab_pin.sym} 2820 1470 2 0 {name=lMPtrim_s lab=vraw}
-C {devices/lab_pin.sym} 2820 1500 2 0 {name=lMPtrim_b lab=vraw}
-T {24 fingers: 2.4 uA of bias current cancels the resistor's corners} 2860 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3140 1500 0 0 {name=MPtrimx L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 1530 2 0 {name=lMPtrimx_d lab=trim_d}
-C {devices/lab_pin.sym} 3120 1500 0 0 {name=lMPtrimx_g lab=load_en_h}
-C {devices/lab_pin.sym} 3160 1470 2 0 {name=lMPtrimx_s lab=vraw}
-C {devices/lab_pin.sym} 3160 1500 2 0 {name=lMPtrimx_b lab=vraw}
-T {holds the trim off with the load} 3200 1490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 1660 0 0 {name=cw_trim_d m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 1630 2 0 {name=lcw_trim_d_p lab=trim_d}
-C {devices/lab_pin.sym} 2800 1690 2 0 {name=lcw_trim_d_m lab=vss}
-T {wire estimate} 2830 1650 0 0 0.2 0.2 {}
+T {305 kohm: about 60% of the load from vreg} 2860 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1340 0 0 {name=MNload L=16 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 1310 2 0 {name=lMNload_d lab=load_mid}
+C {devices/lab_pin.sym} 3120 1340 0 0 {name=lMNload_g lab=vreg}
+C {devices/lab_pin.sym} 3160 1370 2 0 {name=lMNload_s lab=vss}
+C {devices/lab_pin.sym} 3160 1340 2 0 {name=lMNload_b lab=vss}
+T {W/L 1.6/16 in triode from vreg: its resistance falls at ss_cold and rises at ff_hot, against the resistor} 3200 1330 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3100 1660 0 0 {name=cw_load_mid m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 3100 1630 2 0 {name=lcw_load_mid_p lab=load_mid}
 C {devices/lab_pin.sym} 3100 1690 2 0 {name=lcw_load_mid_m lab=vss}
