@@ -1,4 +1,4 @@
-testload: test load of testif from the bias block, forced rails
+testload: test load current at forced rails
 * ==============================================================================
 * testload.spice : test load current at a forced raw rail
 * ==============================================================================
