@@ -94,7 +94,7 @@ def transistor_deck(setup, name, stop):
         f".param pav_dbm = {PAV_DBM}",
         f".param iload   = {ILOAD}",
         ".option reltol=1e-3",
-        ".option rshunt=1e15",
+        ".option rshunt=1e15 method=gear",
         "xant    rf  0  antenna",
         "xdut    rf  0  vraw  vreg  vref_die  vref_ok  por_n  test_clk  test_data  probe  sel0  sel1  load_en  frontend",
         "xlogic  vreg  0  por_n  test_clk  test_data  sel0  sel1  load_en  logic",
