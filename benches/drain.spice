@@ -8,19 +8,21 @@ drain: current drawn from the raw rail by each block with the carrier off
 .include antenna.spice
 
 .param iload  = 3e-6
-.param vclamp = 1.31
+.param vtop   = 1.30
 .param vfloor = 1.20
 
 * carrier off, the antenna left as its series network
 .param pav_dbm = -200
 
 * ------------------------------------------------------------------------------
-* Raw rail held at the clamp, then at the regulator's floor
+* Raw rail held under the clamp, then at the regulator's floor
 * ------------------------------------------------------------------------------
 
-* Each level is held for 20 us, so the slow nodes of the bias and the
-* reset settle and the figures are leakage rather than charge.
-vsrc    src   0     pwl(0 0 10u {vclamp} 40u {vclamp} 42u {vfloor} 70u {vfloor})
+* The top level sits just under the hot corner's clamp, where every corner's
+* limiter is still below its knee. Each level is held for 20 us, so the slow
+* nodes of the bias and the reset settle and the figures are leakage rather
+* than charge.
+vsrc    src   0     pwl(0 0 10u {vtop} 40u {vtop} 42u {vfloor} 70u {vfloor})
 rsrc    src   vraw  1
 
 * one sense source a block
@@ -72,31 +74,31 @@ if tend < 69.9u
   echo "drain: transient stopped at $&tend s"
   quit 1
 end
-meas tran mult_clamp  avg i(vmult) from=35u to=40u
-meas tran lim_clamp   avg i(vlim)  from=35u to=40u
-meas tran sup_clamp   avg i(vsup)  from=35u to=40u
-meas tran test_clamp  avg i(vtest) from=35u to=40u
+meas tran mult_top  avg i(vmult) from=35u to=40u
+meas tran lim_top   avg i(vlim)  from=35u to=40u
+meas tran sup_top   avg i(vsup)  from=35u to=40u
+meas tran test_top  avg i(vtest) from=35u to=40u
 meas tran mult_floor  avg i(vmult) from=65u to=70u
 meas tran lim_floor   avg i(vlim)  from=65u to=70u
 meas tran sup_floor   avg i(vsup)  from=65u to=70u
 meas tran test_floor  avg i(vtest) from=65u to=70u
 meas tran vreg_floor  avg v(vreg)  from=65u to=70u
 meas tran porn_floor  avg v(por_n) from=65u to=70u
-let mult_clamp_ua = 1e6 * mult_clamp
-let lim_clamp_ua  = 1e6 * lim_clamp
-let sup_clamp_ua  = 1e6 * sup_clamp
-let test_clamp_ua = 1e6 * test_clamp
+let mult_top_ua = 1e6 * mult_top
+let lim_top_ua  = 1e6 * lim_top
+let sup_top_ua  = 1e6 * sup_top
+let test_top_ua = 1e6 * test_top
 let mult_floor_ua = 1e6 * mult_floor
 let lim_floor_ua  = 1e6 * lim_floor
 let sup_floor_ua  = 1e6 * sup_floor
 let test_floor_ua = 1e6 * test_floor
-let total_clamp_ua = mult_clamp_ua + lim_clamp_ua + sup_clamp_ua + test_clamp_ua
+let total_top_ua = mult_top_ua + lim_top_ua + sup_top_ua + test_top_ua
 let total_floor_ua = mult_floor_ua + lim_floor_ua + sup_floor_ua + test_floor_ua
-echo "mult_clamp_ua = $&mult_clamp_ua"
-echo "lim_clamp_ua = $&lim_clamp_ua"
-echo "sup_clamp_ua = $&sup_clamp_ua"
-echo "test_clamp_ua = $&test_clamp_ua"
-echo "total_clamp_ua = $&total_clamp_ua"
+echo "mult_top_ua = $&mult_top_ua"
+echo "lim_top_ua = $&lim_top_ua"
+echo "sup_top_ua = $&sup_top_ua"
+echo "test_top_ua = $&test_top_ua"
+echo "total_top_ua = $&total_top_ua"
 echo "mult_floor_ua = $&mult_floor_ua"
 echo "lim_floor_ua = $&lim_floor_ua"
 echo "sup_floor_ua = $&sup_floor_ua"
