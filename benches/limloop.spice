@@ -3,7 +3,9 @@
 * ==============================================================================
 
 .param ishunt = 1e-5
-.param cstore = 20p
+
+* the die's storage in all, the storage cell's 100 pF beside the bench's 20 pF
+.param cstore = 120p
 
 * ------------------------------------------------------------------------------
 * Limiter fed by a current, the multiplier's stand-in
@@ -28,7 +30,8 @@ set num_threads = 1
 * crosses unity; a sweep without a crossing leaves pm_deg unset and the row fails.
 ac dec 40 1 100g
 let s = j(2 * pi * frequency)
-let loop = (1 / v(vraw) - s * 20e-12) / (s * 20e-12)
+let cval = @cst[capacitance]
+let loop = (1 / v(vraw) - s * cval) / (s * cval)
 let lmag = mag(loop)
 let lph = 180 / pi * cph(loop)
 meas ac fcross when lmag = 1 fall = last
