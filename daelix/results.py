@@ -23,6 +23,7 @@ BENCH_SOURCES = {
     "overstep":   "extracted core",
     "efficiency": "extracted core",
     "testmode":   "extracted core",
+    "reader":     "extracted core",
     "logic_sim":  "RTL",
     "logic_flow": "routed layout",
     "model":      "model",
