@@ -9,6 +9,7 @@
 * rf to raw rail
 xmult  rf vraw vss multiplier
 xlim   vraw vss limiter
+xsurge vraw vss surge
 
 * bias, regulator and reset
 xsup   vraw vreg vref vref_ok ib_load por_h por_n vss supply
