@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 -830 2 0 {name=l2 lab=vraw}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l3 lab=bias}
 C {devices/lab_pin.sym} 20 -770 2 0 {name=l4 lab=bias_source}
 C {devices/lab_pin.sym} 20 -800 2 0 {name=l5 lab=vss}
-T {0.42/0.9 native, 1 to 80 nA over corners} -40 -750 0 0 0.2 0.2 {}
+T {0.42/0.9 native, tens of pA (ss_cold) to 50 nA (ff_hot)} -40 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -800 0 0 {name=RB W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -830 2 0 {name=l6 lab=bias_source}
 C {devices/lab_pin.sym} 200 -770 2 0 {name=l7 lab=bias}
