@@ -36,6 +36,12 @@ rforce vf    vft   1
 xlimf  vft   0     limiter
 xsurgf vft   0     surge
 
+* ------------------------------------------------------------------------------
+* Surge path alone on a forced rail, for its leakage
+* ------------------------------------------------------------------------------
+vleak  vl    0     1.95
+xsurgl vl    0     surge
+
 * step time and depth as node voltages, read by the measures
 vmark  step_time  0  {tstep}
 vdepth depth      0  {disarm}
@@ -44,6 +50,11 @@ vdepth depth      0  {disarm}
 
 .control
 set num_threads = 1
+
+* surge path leakage over the tester's range
+dc vleak 1.3 1.95 0.05
+let surge_leak_na = -vecmin(i(vleak)) * 1e9
+echo "surge_leak_na = $&surge_leak_na"
 
 * knee at the surplus, then the start below it
 dc iin 0 100u 1u
