@@ -10,6 +10,7 @@
 xmult  rf vraw vss multiplier
 xlim   vraw vss limiter
 xsurge vraw vss surge
+xstore vraw vss storage
 
 * bias, regulator and reset
 xsup   vraw vreg vref vref_ok ib_load por_h por_n vss supply
