@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    = multiplier limiter surge bias regulator por testif storage
+CELLS    = multiplier limiter bias regulator por testif storage
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 CONFIGS  = $(wildcard signoff/*.toml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -17,30 +17,12 @@
 .param disarm   = 0.3
 .param vstart   = 0
 
-* Tester ramp of the forced rail from 0 to 1.95 V
-.param tramp    = 1.95e-6
-
 * ------------------------------------------------------------------------------
-* Limiter and surge path fed by a current, the multiplier's stand-in
+* Limiter fed by a current, the multiplier's stand-in
 * ------------------------------------------------------------------------------
 iin    0     vraw  pwl(0 {isurplus} {tstep} {isurplus} {tstep + trise} {istep})
 cst    vraw  0     {cstore}
 xlim   vraw  0     limiter
-xsurge vraw  0     surge
-
-* ------------------------------------------------------------------------------
-* Second copy forced by the tester through 1 ohm
-* ------------------------------------------------------------------------------
-vforce vf    0     pwl(0 0 {tramp} 1.95)
-rforce vf    vft   1
-xlimf  vft   0     limiter
-xsurgf vft   0     surge
-
-* ------------------------------------------------------------------------------
-* Surge path alone on a forced rail, for its leakage
-* ------------------------------------------------------------------------------
-vleak  vl    0     1.95
-xsurgl vl    0     surge
 
 * step time and depth as node voltages, read by the measures
 vmark  step_time  0  {tstep}
@@ -50,11 +32,6 @@ vdepth depth      0  {disarm}
 
 .control
 set num_threads = 1
-
-* surge path leakage over the tester's range
-dc vleak 1.3 1.95 0.05
-let surge_leak_na = -vecmin(i(vleak)) * 1e9
-echo "surge_leak_na = $&surge_leak_na"
 
 * knee at the surplus, then the start below it
 dc iin 0 100u 1u
@@ -70,7 +47,7 @@ echo "vraw_knee = $&knee"
 alterparam vstart = $start
 reset
 
-save v(vraw) v(step_time) i(vforce)
+save v(vraw) v(step_time)
 tran 100p 2.2u
 
 * A run that stops short prints no figure.
@@ -86,11 +63,9 @@ let after = time ge tstep
 let vraw_start = v(vraw)[0]
 let vraw_peak = vecmax(v(vraw) * after)
 let vraw_low = vecmin(v(vraw) + 10 * (1 - after))
-let iforce_ramp_ma = -vecmin(i(vforce)) * 1e3
 echo "vraw_start = $&vraw_start"
 echo "vraw_peak = $&vraw_peak"
 echo "vraw_low = $&vraw_low"
-echo "iforce_ramp_ma = $&iforce_ramp_ma"
 .endc
 
 .end

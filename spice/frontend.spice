@@ -9,7 +9,6 @@
 * rf to raw rail
 xmult  rf vraw vss multiplier
 xlim   vraw vss limiter
-xsurge vraw vss surge
 xstore vraw vss storage
 
 * bias, regulator and reset
