@@ -21,7 +21,7 @@ N 650 0 820 0 {lab=vss}
 N 820 0 1020 0 {lab=vss}
 N 1020 0 1220 0 {lab=vss}
 N 1220 0 1400 0 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -650 0 0 {name=MD L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -650 0 0 {name=MD L=12 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 N 220 -800 220 -680 {lab=vraw}
 N 220 -650 240 -650 {lab=vraw}
 C {devices/lab_pin.sym} 240 -650 2 0 {name=lMD_b lab=vraw}
@@ -39,19 +39,27 @@ N 440 -540 440 -650 {lab=s}
 N 440 -650 480 -650 {lab=s}
 N 440 -540 440 -350 {lab=s}
 N 440 -350 480 -350 {lab=s}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -650 0 0 {name=MP1 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -650 0 0 {name=MP1 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 N 520 -800 520 -680 {lab=vraw}
 N 520 -650 540 -650 {lab=vraw}
 C {devices/lab_pin.sym} 540 -650 2 0 {name=lMP1_b lab=vraw}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -350 0 0 {name=MN1 L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -350 0 0 {name=MN1 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 N 520 -320 520 0 {lab=vss}
 N 520 -350 540 -350 {lab=vss}
 C {devices/lab_pin.sym} 540 -350 2 0 {name=lMN1_b lab=vss}
 N 520 -620 520 -500 {lab=a}
 N 520 -500 520 -380 {lab=a}
 N 520 -500 650 -500 {lab=a}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -250 0 0 {name=CA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-N 650 -500 650 -280 {lab=a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -250 0 0 {name=CA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+N 650 -500 650 -430 {lab=a}
+C {sky130_fd_pr/res_high_po.sym} 650 -400 0 0 {name=RZ W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+N 630 -400 610 -400 {lab=vss}
+C {devices/lab_pin.sym} 610 -400 0 0 {name=lRZ_b lab=vss}
+N 650 -370 650 -280 {lab=z}
+C {devices/lab_wire.sym} 650 -330 0 0 {name=l_z sig_type=std_logic lab=z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -620 0 0 {name=CV model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -650 0 0 {name=lCV_t lab=s}
+C {devices/lab_pin.sym} 340 -590 0 0 {name=lCV_b lab=vraw}
 N 650 -220 650 0 {lab=vss}
 N 650 -500 740 -500 {lab=a}
 N 740 -500 740 -650 {lab=a}
@@ -88,12 +96,14 @@ C {devices/lab_pin.sym} 1240 -350 2 0 {name=lMSH_b lab=vss}
 C {devices/lab_wire.sym} 440 -540 0 0 {name=l_s sig_type=std_logic lab=s}
 C {devices/lab_wire.sym} 740 -500 0 0 {name=l_a sig_type=std_logic lab=a}
 C {devices/lab_wire.sym} 1160 -500 0 0 {name=l_g sig_type=std_logic lab=g}
-T {W/L 0.42/8 LVT diode, about 0.3 uA at the knee} 60 -760 0 0 0.2 0.2 {}
+T {W/L 0.42/12 LVT diode, about 0.3 uA at the knee} 60 -760 0 0 0.2 0.2 {}
 T {0.35/2000, 1.9 Mohm pull-down} 60 -400 0 0 0.2 0.2 {}
 T {sense s} 240 -570 0 0 0.2 0.2 {}
-T {0.42/4, mirrors twice the sense current} 400 -760 0 0 0.2 0.2 {}
-T {1.5/1, trips the first inverter} 400 -290 0 0 0.2 0.2 {}
-T {22x22 MIM, 1 pF, slow pole on a for 45 deg at 10 uA} 600 -170 0 0 0.2 0.2 {}
+T {0.42/6, mirrors twice the sense current} 400 -760 0 0 0.2 0.2 {}
+T {3/1, trips the first inverter} 400 -290 0 0 0.2 0.2 {}
+T {40x40 MIM, 3.2 pF, holds a below the zero} 600 -170 0 0 0.2 0.2 {}
+T {0.35/40, 37 kohm, zero of CA below the crossover} 680 -420 0 0 0.2 0.2 {}
+T {20x20 MIM, 0.8 pF, s follows a fast vraw rise} 250 -720 0 0 0.2 0.2 {}
 T {16/0.5 in 4 fingers, sets 15 mA at a forced 1.95 V} 700 -760 0 0 0.2 0.2 {}
 T {1/0.5, holds g low below the knee} 700 -290 0 0 0.2 0.2 {}
 T {3.5/0.15 diode load, mirror of 1 to 14} 930 -290 0 0 0.2 0.2 {}
@@ -103,4 +113,6 @@ T {One LVT diode is the only stack that fits the window. The knee is the diode's
 T {inverter's trip on s, so it carries both thresholds (1.31 V at 1 uA at ff_hot, 1.78 V at 1 mA at ss_cold).} -100 130 0 0 0.2 0.2 {}
 T {A second equal diode moved the clamp to 2.19 V (ff_hot, 1 uA) and 3.26 V (ss_cold, 1 mA).} -100 160 0 0 0.2 0.2 {}
 T {MG makes the shunt a mirror of the second inverter, so its gain stays low and the gate pole lies above} -100 190 0 0 0.2 0.2 {}
-T {the crossover. CA holds a, so a fast vraw rise turns MP2 on before the sense path moves.} -100 220 0 0 0.2 0.2 {}
+T {the crossover. On the 120 pF storage the loop through a would cross as two integrators, so RZ puts a} -100 220 0 0 0.2 0.2 {}
+T {zero under CA and the storage stays the dominant pole (1 pF alone left 18 deg at 10 uA). CV lifts s with} -100 250 0 0 0.2 0.2 {}
+T {vraw after a reader's low, so MN1 pulls a down within nanoseconds of the rail passing the knee.} -100 280 0 0 0.2 0.2 {}

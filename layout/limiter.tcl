@@ -11,14 +11,16 @@ load limiter
 # ------------------------------------------------------------------------------
 # Widths are per finger. The pull-down is drawn as straight segments in series.
 
-set md_w      0.42  ; set md_l      8.0
-set mp1_w     0.42  ; set mp1_l     4.0
-set mn1_w     1.5   ; set mn1_l     1.0
+set md_w      0.42  ; set md_l     12.0
+set mp1_w     0.42  ; set mp1_l     6.0
+set mn1_w     3.0   ; set mn1_l     1.0
 set mp2_w     4.0   ; set mp2_l     0.5  ; set mp2_nf   4
 set mn2_w     1.0   ; set mn2_l     0.5
 set mg_w      3.5   ; set mg_l      0.15
 set msh_w     5.0   ; set msh_l     0.15 ; set msh_nf  10
-set ca_w     22.0   ; set ca_l     22.0
+set ca_w     40.0   ; set ca_l     40.0
+set cv_w     20.0   ; set cv_l     20.0
+set rz_w      0.35  ; set rz_l     40.0  ; set rz_segments  2
 set rs_w      0.35  ; set rs_l   2000.0  ; set rs_segments 40
 
 # ------------------------------------------------------------------------------
@@ -26,24 +28,31 @@ set rs_w      0.35  ; set rs_l   2000.0  ; set rs_segments 40
 # ------------------------------------------------------------------------------
 # Device row at y = 0 with the sense column at its left and the shunt at its
 # right. Nets a and vraw run above the row, s and g below it, then the vss
-# strap, and the pull-down and the capacitor sit below the strap.
+# strap, and the pull-down and the capacitor sit below the strap. The zero
+# resistor sits under the capacitor, and the sense capacitor above the vraw
+# strap, whose metal3 is its bottom plate.
 
-set sense_x     6.0
-set mn1_x      14.0
-set mp2_x      20.0
-set mn2_x      26.0
-set mg_x       30.0
-set msh_x      38.0
+set sense_x     8.0
+set mn1_x      18.0
+set mp2_x      24.0
+set mn2_x      30.0
+set mg_x       34.0
+set msh_x      42.0
 set a_y         5.4
 set vraw_y      7.3
 set s_y        -4.2
 set g_y        -5.0
-set a_drop_x   24.0
-set ca_x       52.0
-set ca_y      -33.0
+set a_drop_x   28.0
+set ca_x       62.0
+set ca_y      -42.0
+set cv_x       58.0
+set cv_y       27.2
+set rz_x       49.0
+set rz_y      -80.0
+set s_up_x     15.5
 set rs_x       19.0
 set rs_y      -49.0
-set right_edge 64.5
+set right_edge 84.0
 
 # The shunt carries up to 20 mA when the tester forces 1.95 V. At about 1 mA
 # per um, 20 mA needs 20 um of metal, so each strap is two layers of 12 um
@@ -51,7 +60,7 @@ set right_edge 64.5
 set strap_width 12.0
 set vss_strap   [list [expr {-7.0 - $strap_width}] -7.0]
 set vraw_strap  [list 4.0 [expr {4.0 + $strap_width}]]
-set vraw_strap_x 33.0
+set vraw_strap_x 37.0
 
 proc rect {layer x1 y1 x2 y2} {
     set left  [expr {min($x1, $x2)}]
@@ -109,6 +118,11 @@ set msh [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w $msh_w l $msh_l nf $msh_nf guard 1 viagr 100]
 set ca  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $ca_w l $ca_l]
+set cv  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w $cv_w l $cv_l]
+set rz_segment [expr {$rz_l / $rz_segments}]
+set rz  [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w $rz_w l $rz_segment nx $rz_segments viagt 100]
 set rs_segment [expr {$rs_l / $rs_segments}]
 set rs  [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w $rs_w l $rs_segment nx $rs_segments viagt 100]
@@ -359,10 +373,12 @@ for {set k 4} {$k < $rs_segments} {incr k 5} {
 }
 
 # ------------------------------------------------------------------------------
-# Capacitor
+# Capacitor and zero resistor
 # ------------------------------------------------------------------------------
 # The bottom plate (metal3) is vss, joined to the strap through a via2 array.
-# The top plate (metal4) is a, reached by a via3 held 1 um off the bottom plate.
+# The top plate (metal4) is z. The resistor's two segments are joined at their
+# lower ends, so a and z both leave at the top: a on metal3 from the a drop,
+# z on metal4 up into the plate.
 
 place $ca $ca_x $ca_y
 set plate_x [expr {$ca_w / 2.0 + 0.93}]
@@ -370,12 +386,44 @@ set plate_y [expr {$ca_l / 2.0 + 0.2}]
 rect metal3 [expr {$ca_x - $plate_x}] [expr {$ca_y + $plate_y - 0.1}] [expr {$ca_x + $plate_x}] [expr {$vss_high - 0.5}]
 rect via2 [expr {$ca_x - $plate_x + 0.5}] [expr {$vss_low + 0.5}] [expr {$ca_x + $plate_x - 0.5}] [expr {$vss_high - 0.6}]
 
-set a_via_x [expr {$ca_x - $plate_x - 1.6}]
+place $rz $rz_x $rz_y
+set rz_pad_low  [expr {$rz_segment / 2.0 - 0.055}]
+set rz_pad_high [expr {$rz_segment / 2.0 + 2.05}]
+set rz_left  [expr {$rz_x - $rs_pitch / 2.0}]
+set rz_right [expr {$rz_x + $rs_pitch / 2.0}]
+rect metal1 [expr {$rz_left - 0.125}] [expr {$rz_y - $rz_pad_high + 0.2}] [expr {$rz_right + 0.125}] [expr {$rz_y - $rz_pad_low - 0.2}]
+set rz_pad_y [expr {$rz_y + ($rz_pad_low + $rz_pad_high) / 2.0}]
+set a_low_y  [expr {$rz_pad_y - 2.5}]
+set z_x      [expr {$rz_right + 2.6}]
+
+via via1 $rz_left $rz_pad_y
+vwire metal2 $rz_left $rz_pad_y $a_low_y
+via via2 $rz_left $a_low_y 0.2 0.4
 via via2 $a_drop_x $a_y 0.2 0.4
-vwire metal3 $a_drop_x [expr {$a_y + 0.4}] [expr {$ca_y - 0.4}] 0.8
-hwire metal3 $ca_y [expr {$a_drop_x - 0.4}] [expr {$a_via_x + 0.4}] 0.8
-via via3 $a_via_x $ca_y 0.25 0.4
-rect metal4 [expr {$a_via_x - 0.4}] [expr {$ca_y - 1.0}] [expr {$ca_x - $ca_w / 2.0 + 1.0}] [expr {$ca_y + 1.0}]
+vwire metal3 $a_drop_x [expr {$a_y + 0.4}] [expr {$a_low_y - 0.4}] 0.8
+hwire metal3 $a_low_y [expr {$a_drop_x - 0.4}] [expr {$rz_left + 0.4}] 0.8
+
+via via1 $rz_right $rz_pad_y
+hwire metal2 $rz_pad_y [expr {$rz_right - 0.16}] [expr {$z_x + 0.4}]
+via via2 $z_x $rz_pad_y 0.2 0.4
+via via3 $z_x $rz_pad_y 0.25 0.4
+vwire metal4 $z_x [expr {$rz_pad_y - 0.4}] [expr {$ca_y - $ca_l / 2.0 + 1.0}] 0.8
+
+# ------------------------------------------------------------------------------
+# Sense capacitor
+# ------------------------------------------------------------------------------
+# The bottom plate (metal3) is vraw and runs into the vraw strap. The top
+# plate (metal4) is s, reached on metal4 from a via stack on the s line.
+
+place $cv $cv_x $cv_y
+set cv_plate_x [expr {$cv_w / 2.0 + 0.93}]
+set cv_plate_y [expr {$cv_l / 2.0 + 0.2}]
+rect metal3 [expr {$cv_x - $cv_plate_x}] [expr {$vraw_high - 0.5}] [expr {$cv_x + $cv_plate_x}] [expr {$cv_y - $cv_plate_y + 0.1}]
+
+via via2 $s_up_x $s_y 0.2 0.4
+via via3 $s_up_x $s_y 0.25 0.4
+vwire metal4 $s_up_x [expr {$s_y - 0.4}] [expr {$cv_y + 0.4}] 0.8
+hwire metal4 $cv_y [expr {$s_up_x - 0.4}] [expr {$cv_x - $cv_w / 2.0 + 1.0}] 0.8
 
 # ------------------------------------------------------------------------------
 # Ports
