@@ -110,9 +110,11 @@ T {3.5/0.15 diode load, mirror of 1 to 14} 930 -290 0 0 0.2 0.2 {}
 T {50/0.15 in 10 fingers} 1160 -290 0 0 0.2 0.2 {}
 T {shunt, 2.5 mA at g near 0.9 V (ss_cold)} 1160 -265 0 0 0.2 0.2 {}
 T {One LVT diode is the only stack that fits the window. The knee is the diode's drop plus the first} -100 100 0 0 0.2 0.2 {}
-T {inverter's trip on s, so it carries both thresholds (1.31 V at 1 uA at ff_hot, 1.78 V at 1 mA at ss_cold).} -100 130 0 0 0.2 0.2 {}
+T {inverter's trip on s, so it carries both thresholds (1.36 V at 1 uA at ff_hot, 1.82 V at 1 mA at ss_cold).} -100 130 0 0 0.2 0.2 {}
 T {A second equal diode moved the clamp to 2.19 V (ff_hot, 1 uA) and 3.26 V (ss_cold, 1 mA).} -100 160 0 0 0.2 0.2 {}
 T {MG makes the shunt a mirror of the second inverter, so its gain stays low and the gate pole lies above} -100 190 0 0 0.2 0.2 {}
 T {the crossover. On the 120 pF storage the loop through a would cross as two integrators, so RZ puts a} -100 220 0 0 0.2 0.2 {}
 T {zero under CA and the storage stays the dominant pole (1 pF alone left 18 deg at 10 uA). CV lifts s with} -100 250 0 0 0.2 0.2 {}
 T {vraw after a reader's low, so MN1 pulls a down within nanoseconds of the rail passing the knee.} -100 280 0 0 0.2 0.2 {}
+T {MN1 at 3/1 with MD and MP1 at 12 and 6 um long keeps the trip of 1.5/1 with 8 and 4 um, doubles the pull} -100 310 0 0 0.2 0.2 {}
+T {on a and lifts the floor at ff_hot by 55 mV.} -100 340 0 0 0.2 0.2 {}
