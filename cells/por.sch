@@ -22,15 +22,15 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {W/L 1/4: 50 nA diode} 260 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MT L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MT L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -330 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 600 -300 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {one unit: 50 nA tail} 680 -370 0 0 0.2 0.2 {}
+T {two units: 100 nA tail for a fast brown-out} 680 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -300 0 0 {name=M1 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -330 0 1 {name=l9 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l10 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l10 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {LVT pair W/L 6/2: works at 1.0 V} 1100 -370 0 0 0.2 0.2 {}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 1040 510 0 0 {name=l82 sig_type=std_logic lab=vraw}
 T {20 fF: off follows a fast vraw ramp} 1100 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 480 0 0 {name=M1B L=2 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 450 0 1 {name=l83 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1440 480 0 0 {name=l84 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1440 480 0 0 {name=l84 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1480 510 0 1 {name=l85 sig_type=std_logic lab=hs}
 C {devices/lab_pin.sym} 1480 480 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {three times M1 once released: about 35 mV of hysteresis at vtap} 1520 410 0 0 0.2 0.2 {}
@@ -181,3 +181,15 @@ C {devices/capa.sym} 2000 740 0 0 {name=cw_hs m=1 value=1f footprint=1206 device
 C {devices/lab_pin.sym} 2000 710 2 0 {name=lcw_hs_p lab=hs}
 C {devices/lab_pin.sym} 2000 770 2 0 {name=lcw_hs_m lab=vss}
 T {wire estimate} 2030 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RG W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 970 0 0 {name=l99 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 200 1030 0 0 {name=l100 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l101 sig_type=std_logic lab=vss}
+T {1 Mohm to the vtap-side gates} 260 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1000 0 0 {name=CG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l102 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l103 sig_type=std_logic lab=vreg}
+T {1 pF from vreg, bottom plate on vreg} 680 930 0 0 0.2 0.2 {}
+T {A fast fall of vreg pulls vg ahead of vtap by 0.43 RG CG dvreg/dt, about 40 mV at 0.27 V/us, so the comparator
+decides within the 0.3 us that a fast brown-out leaves between re-assertion and 0.90 V. RG carries no current, so the
+levels of a slow ramp stay where the divider puts them.} -400 1100 0 0 0.2 0.2 {}
