@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 640 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {two units: 100 nA tail for a fast brown-out} 680 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -300 0 0 {name=M1 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -330 0 1 {name=l9 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l10 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l10 sig_type=std_logic lab=vtap}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {LVT pair W/L 6/2: works at 1.0 V} 1100 -370 0 0 0.2 0.2 {}
@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 1480 -70 0 1 {name=l37 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1440 -40 0 0 {name=l38 sig_type=std_logic lab=vref_ok}
 C {devices/lab_pin.sym} 1480 -10 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 -40 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -40 0 0 {name=MPA L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -40 0 0 {name=MPA L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -10 0 1 {name=l41 sig_type=std_logic lab=por_h}
 C {devices/lab_pin.sym} 1860 -40 0 0 {name=l42 sig_type=std_logic lab=co}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l43 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 1900 -40 0 1 {name=l44 sig_type=std_logic lab=vraw}
-T {short PMOS: 0.7 V at ss_cold} 1940 -110 0 0 0.2 0.2 {}
+T {LVT 2/0.35: trips with co nearer vraw} 1940 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -40 0 0 {name=MPB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -10 0 1 {name=l45 sig_type=std_logic lab=por_h}
 C {devices/lab_pin.sym} 2280 -40 0 0 {name=l46 sig_type=std_logic lab=vref_ok}
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 1040 510 0 0 {name=l82 sig_type=std_logic lab=vraw}
 T {20 fF: off follows a fast vraw ramp} 1100 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 480 0 0 {name=M1B L=2 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 450 0 1 {name=l83 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1440 480 0 0 {name=l84 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1480 510 0 1 {name=l85 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 1440 480 0 0 {name=l84 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 1480 510 0 1 {name=l85 sig_type=std_logic lab=hb}
 C {devices/lab_pin.sym} 1480 480 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {three times M1 once released: about 35 mV of hysteresis at vtap} 1520 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 480 0 0 {name=MH L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
@@ -181,15 +181,33 @@ C {devices/capa.sym} 2000 740 0 0 {name=cw_hs m=1 value=1f footprint=1206 device
 C {devices/lab_pin.sym} 2000 710 2 0 {name=lcw_hs_p lab=hs}
 C {devices/lab_pin.sym} 2000 770 2 0 {name=lcw_hs_m lab=vss}
 T {wire estimate} 2030 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=RG W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l99 sig_type=std_logic lab=vtap}
-C {devices/lab_pin.sym} 200 1030 0 0 {name=l100 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {1 Mohm to the vtap-side gates} 260 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1000 0 0 {name=CG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 970 0 0 {name=l102 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 620 1030 0 0 {name=l103 sig_type=std_logic lab=vreg}
-T {1 pF from vreg, bottom plate on vreg} 680 930 0 0 0.2 0.2 {}
-T {A fast fall of vreg pulls vg ahead of vtap by 0.43 RG CG dvreg/dt, about 40 mV at 0.27 V/us, so the comparator
-decides within the 0.3 us that a fast brown-out leaves between re-assertion and 0.90 V. RG carries no current, so the
-levels of a slow ramp stay where the divider puts them.} -400 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MHF L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 1 {name=l99 sig_type=std_logic lab=hb}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l100 sig_type=std_logic lab=steady}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l101 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {M1B out while vraw falls fast} 260 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1000 0 0 {name=MST L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 1030 0 1 {name=l103 sig_type=std_logic lab=steady}
+C {devices/lab_pin.sym} 600 1000 0 0 {name=l104 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 640 970 0 1 {name=l105 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 640 1000 0 1 {name=l106 sig_type=std_logic lab=vraw}
+T {copy of M1's current holds steady high} 680 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=MSL L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 970 0 1 {name=l107 sig_type=std_logic lab=steady}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l108 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l109 sig_type=std_logic lab=slope}
+C {devices/lab_pin.sym} 1060 1000 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {a few nA at rest} 1100 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1000 0 0 {name=CSL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 970 0 0 {name=l111 sig_type=std_logic lab=slope}
+C {devices/lab_pin.sym} 1460 1030 0 0 {name=l112 sig_type=std_logic lab=vraw}
+T {1 pF from vraw} 1520 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 1000 0 0 {name=RSL W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1880 970 0 0 {name=l113 sig_type=std_logic lab=slope}
+C {devices/lab_pin.sym} 1880 1030 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1860 1000 0 0 {name=l115 sig_type=std_logic lab=vss}
+T {1 Mohm: slope rests near 0 V} 1940 930 0 0 0.2 0.2 {}
+T {A raw rail that falls faster than about 0.1 V/us pulls slope below ground, MSL then sinks more than MST gives and steady
+drops, so M1B goes out and the comparator trips at its release level (vreg about 1.05 V). This asserts the reset before vreg
+reaches 0.90 V in a fast brown-out. Ramps and a steady rail leave M1B in, so the levels and the hysteresis are unchanged.} -400 1100 0 0 0.2 0.2 {}
