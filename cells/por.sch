@@ -210,4 +210,16 @@ C {devices/lab_pin.sym} 1860 1000 0 0 {name=l115 sig_type=std_logic lab=vss}
 T {1 Mohm: slope rests near 0 V} 1940 930 0 0 0.2 0.2 {}
 T {A raw rail that falls faster than about 0.1 V/us pulls slope below ground, MSL then sinks more than MST gives and steady
 drops, so M1B goes out and the comparator trips at its release level (vreg about 1.05 V). This asserts the reset before vreg
-reaches 0.90 V in a fast brown-out. Ramps and a steady rail leave M1B in, so the levels and the hysteresis are unchanged.} -400 1100 0 0 0.2 0.2 {}
+reaches 0.90 V in a fast brown-out. Slow ramps leave M1B in, so the levels still come from the divider, vref and M1B.} -400 1100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 1000 0 0 {name=cw_steady m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2300 970 2 0 {name=lcw_steady_p lab=steady}
+C {devices/lab_pin.sym} 2300 1030 2 0 {name=lcw_steady_m lab=vss}
+T {wire estimate} 2330 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 1000 0 0 {name=cw_slope m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2600 970 2 0 {name=lcw_slope_p lab=slope}
+C {devices/lab_pin.sym} 2600 1030 2 0 {name=lcw_slope_m lab=vss}
+T {wire estimate} 2630 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2900 1000 0 0 {name=cw_hb m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2900 970 2 0 {name=lcw_hb_p lab=hb}
+C {devices/lab_pin.sym} 2900 1030 2 0 {name=lcw_hb_m lab=vss}
+T {wire estimate} 2930 990 0 0 0.2 0.2 {}
