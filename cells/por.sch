@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 1060 970 0 1 {name=l107 sig_type=std_logic lab=steady}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l108 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1060 1030 0 1 {name=l109 sig_type=std_logic lab=slope}
 C {devices/lab_pin.sym} 1060 1000 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {a few nA at rest} 1100 930 0 0 0.2 0.2 {}
+T {about 13 nA at rest, held by RSL} 1100 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1000 0 0 {name=CSL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l111 sig_type=std_logic lab=slope}
 C {devices/lab_pin.sym} 1460 1030 0 0 {name=l112 sig_type=std_logic lab=vraw}
