@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 2320 -330 0 1 {name=l21 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 2280 -300 0 0 {name=l22 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 2320 -270 0 1 {name=l23 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2320 -300 0 1 {name=l24 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=MPASS L=0.35 W=100 nf=10 ad=29.0 as=29.0 pd=205.8 ps=205.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=MPASS L=0.35 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l25 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 180 -40 0 0 {name=l26 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 220 -10 0 1 {name=l27 sig_type=std_logic lab=vreg}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 600 740 0 0 {name=l94 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 640 770 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 740 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {takes the excess only} 680 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 740 0 0 {name=MNO L=0.5 W=4.62 nf=11 ad=1.3398 as=1.3398 pd=15.62 ps=15.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 740 0 0 {name=MNO L=0.5 W=4.62 nf=11 ad=0.7308 as=0.7308 pd=8.52 ps=8.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 710 0 1 {name=l97 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1020 740 0 0 {name=l98 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l99 sig_type=std_logic lab=su}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1900 710 0 1 {name=l105 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 1860 740 0 0 {name=l106 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1900 770 0 1 {name=l107 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1900 740 0 1 {name=l108 sig_type=std_logic lab=vraw}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 740 0 0 {name=MPO L=0.5 W=20 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 740 0 0 {name=MPO L=0.5 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 710 0 1 {name=l109 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 2280 740 0 0 {name=l110 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 2320 770 0 1 {name=l111 sig_type=std_logic lab=sp}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 2320 970 0 1 {name=l133 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 2280 1000 0 0 {name=l134 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 2320 1030 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 1000 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1260 0 0 {name=MNO2 L=0.5 W=3.78 nf=9 ad=1.0962 as=1.0962 pd=12.78 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1260 0 0 {name=MNO2 L=0.5 W=3.78 nf=9 ad=0.609 as=0.609 pd=7.1 ps=7.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1230 0 1 {name=l137 sig_type=std_logic lab=pz}
 C {devices/lab_pin.sym} 180 1260 0 0 {name=l138 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 220 1290 0 1 {name=l139 sig_type=std_logic lab=vss}
@@ -264,7 +264,7 @@ C {devices/capa.sym} 1100 1760 0 0 {name=cw_dm m=1 value=2f footprint=1206 devic
 C {devices/lab_pin.sym} 1100 1730 2 0 {name=lcw_dm_p lab=dm}
 C {devices/lab_pin.sym} 1100 1790 2 0 {name=lcw_dm_m lab=vss}
 T {wire estimate} 1130 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1260 0 0 {name=MPS L=0.5 W=8 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1260 0 0 {name=MPS L=0.5 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1230 0 1 {name=lMPS_s sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 600 1260 0 0 {name=lMPS_g sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 640 1290 0 1 {name=lMPS_d sig_type=std_logic lab=kd}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1060 1230 0 1 {name=lMKD_d sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1020 1260 0 0 {name=lMKD_g sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1060 1290 0 1 {name=lMKD_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 1260 0 1 {name=lMKD_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1260 0 0 {name=MSK L=0.5 W=30 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1260 0 0 {name=MSK L=0.5 W=30 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1230 0 1 {name=lMSK_d sig_type=std_logic lab=ks}
 C {devices/lab_pin.sym} 1440 1260 0 0 {name=lMSK_g sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 1480 1290 0 1 {name=lMSK_s sig_type=std_logic lab=vss}
@@ -299,7 +299,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 1260 0 0 {name=CK model=cap_mim_m3_1 W=40
 C {devices/lab_pin.sym} 2720 1230 0 0 {name=lCK_t sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2720 1290 0 0 {name=lCK_b sig_type=std_logic lab=vraw}
 T {3.2 pF from vraw: a rising raw rail opens the sink before vreg overshoots} 2780 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 1520 0 0 {name=MSC L=0.15 W=20 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 1520 0 0 {name=MSC L=0.15 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2740 1490 0 1 {name=lMSC_d sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2700 1520 0 0 {name=lMSC_g sig_type=std_logic lab=vtap}
 C {devices/lab_pin.sym} 2740 1550 0 1 {name=lMSC_s sig_type=std_logic lab=ks}
