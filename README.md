@@ -9,7 +9,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). It is written by `make da
 ```
  antenna -- rf --[multiplier]--+-- vraw --+-----------+-------------+
                                |          |           |             |
-                          20 pF storage [limiter]  [bias]--[regulator]-- vreg -- tag logic, 3 uA
+                   120 pF storage [limiter]  [bias]--[regulator]-- vreg -- tag logic, 3 uA
                                                       |      vfb | vtap
  vref 0.6 V, vref_ok ---------------------------------+----------[por]-- por_n
  test_clk, test_data --[testmode]--sel, load_en--[testif]-- probe
@@ -144,6 +144,24 @@ The drawn blocks' own configurations gave the following rows on their extracted 
 |---|---|---|---|---|---|---|---|
 | clamp_extracted (V) | 1.559 | 1.777 | 1.315 | at most 1.85 | extracted | 4% | pass |
 
+
+### 6.1 Reader's field
+
+A reader talks by dropping its carrier, so the front end now carries a storage cell of about 100 pF (cells/storage.sch, MIM on met3 and met4 stacked) beside the die's 20 pF, and the model fits that cell at each corner. The reader bench puts one 100% low of 2 us with 20 ns edges into a settled tag with 3 uA on vreg, at -6 and +10 dBm. The linefall, brownout, probeloop and drain benches are block benches beside it. The tables of section 6 above come from the run of f75f6e6, before these changes, and no whole CI run has been made of the present circuit yet.
+
+The figures below come from single `signoff sim` runs made on the merged circuit (limiter re-compensated for 120 pF, reset with a fast-fall path, the earlier regulator) at the commit that merged them, 3292b0c, and on the branches that preceded it.
+
+| Row | tt | ss_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|
+| reader_vraw, +10 dBm (V) | 1.702 | 1.911 | not run on the merged circuit | at most 1.95 | met where run |
+| reader_vreg_low (V) | 1.083 | 1.121 | 1.038 (-6 dBm, earlier limiter) | at least 1.14 | open |
+| limiter_stability at 10 uA, 120 pF (deg) | 63.7 | 64.9 | 61.0 | at least 45 | met |
+| limstep_peak (V) | 1.866 | 2.066 | 1.630 | at most 1.95 | open |
+| probe_stability (deg) | 56.6 | 68.6 | 53.3 | at least 45 | met |
+| brownout_reset (V) | 2.3e-5 | 1.6e-4 | 5.9e-5 | at most 0.1 | met |
+| test_load_mismatch, 3 sigma of 30 (uA) | 3.002 to 3.026 | | | 2.85 to 3.15 | met |
+
+The drain bench with the carrier off and 3 uA on vreg reads 6.0 uA (tt), 4.3 uA (ss_cold) and 13.5 uA (ff_hot) from vraw at 1.20 V. At ff_hot 8.3 uA of it is the multiplier's native devices leaking back, which the storage alone cannot carry through a 2 us low within the hot corner's 0.11 V of headroom. The ride-through table of `make reader` (90% lows of 3.3 and 13.1 us at +10 dBm) is doc/ridethrough.csv, made on bafba13 before the limiter and reset changes, and every case there misses vreg's low bound by 6 to 46 mV.
 
 ## 7. Crossings
 
