@@ -173,3 +173,38 @@ the runs named in the failure notes.
 |    | V, and into a held 1.6 V at +10 dBm it delivers 336 uA       |           | optimistic. A fit up to 2.0 V gave a negative input        |                                       |
 |    | against 284 uA on the extracted multiplier at tt             |           | capacitance at ss_cold and was taken back                  |                                       |
 +----+--------------------------------------------------------------+-----------+------------------------------------------------------------+---------------------------------------+
+
+
+5. Reader's field
+-----------------
+
+The reader's field of the air interface (EPC UHF Gen2) was put into whole-circuit runs on the built specification, and its cases are listed below with the runs of this round that cover them.
+
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| No   | Failing case                                 | Severity  | Fix                                          | Covered by                       |
++======+==============================================+===========+==============================================+==================================+
+| 27   | A reader's 2 us low disarms the limiter, and | high      | Limiter re-compensated for 120 pF with 0.8   | reader_vraw, limstep_peak (open  |
+|      | vraw reached 2.331 V at ss_cold on the       |           | pF into the sense node; reader_vraw 1.911 V  | at ss_cold)                      |
+|      | return                                       |           | at ss_cold                                   |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 28   | The Miller capacitor holds the pass gate     | high      | Open; a current-buffer regulator on branch   | reader_vreg_low, linefall (open) |
+|      | while vraw falls, so vreg leaves its window  |           | wt-regulator met the droop case but broke    |                                  |
+|      | in every low                                 |           | onset_vreg_low                               |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 29   | At ff_hot the rail loses 13.5 uA through a   | high      | 100 pF storage cell fitted into the model;   | drain, reader, startup_rail      |
+|      | low, 8.3 uA of it the multiplier's native    |           | the leak itself is not cut                   |                                  |
+|      | devices in reverse                           |           |                                              |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 30   | On 120 pF the limiter's loop fell to 18 deg  | high      | 3.2 pF hold with 37 kohm, limloop reads the  | limiter_stability                |
+|      | at 10 uA                                     |           | storage from its element                     |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 31   | The probe buffer's loop read 14 to 18 deg    | medium    | Buffer resized, 53 deg at worst              | probe_stability                  |
+|      | into 60 pF                                   |           |                                              |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 32   | The reset asserted at vreg 0.74 to 0.83 V on | medium    | Fast-fall path switches the hysteresis       | brownout_reset                   |
+|      | a 4 us brown-out                             |           | device out                                   |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 33   | The datasheet's efficiency counted the       | medium    | Efficiency is vreg times the load over the   | datasheet tests                  |
+|      | shunt's current                              |           | available power, the DC power into vraw      |                                  |
+|      |                                              |           | beside it                                    |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
