@@ -56,8 +56,7 @@ rok     okd   vref_ok 10k
 * Supply block and tag load
 * ------------------------------------------------------------------------------
 
-xsup    vraw vreg vref vref_ok ib_load por_h por_n 0 supply
-xload   ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsup    vraw vreg vref vref_ok por_h por_n 0 supply
 cload   vreg  0    10p
 xleak   vreg  0    leakage
 cpor    por_n 0    5f

@@ -38,8 +38,8 @@ vtest   vraw  vr_test  0
 xant    rf  0  antenna
 xmult   rf  vr_mult  0  multiplier
 xlim    vr_lim  0  limiter
-xsup    vr_sup  vreg  vref_die  vref_ok  ib_load  por_h  por_n  0  supply
-xtest   vr_test  vreg  sel0  sel1  load_en  por_h  ib_load  probe  test_clk  test_data  0  testif
+xsup    vr_sup  vreg  vref_die  vref_ok  por_h  por_n  0  supply
+xtest   vr_test  vreg  sel0  sel1  load_en  por_h    probe  test_clk  test_data  0  testif
 
 vref    vref_src  0  {vref}
 rref    vref_src  vref_die  10k

@@ -25,8 +25,7 @@ vrefs   refs  0    {vref}
 rref    refs  vref 10k
 rok     vraw  vref_ok 10k
 
-xsup    vraw vreg vref vref_ok ib_load por_h por_n 0 supply
-xload   ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsup    vraw vreg vref vref_ok por_h por_n 0 supply
 
 * ------------------------------------------------------------------------------
 * Tag load: no load, 3 uA step, no load again

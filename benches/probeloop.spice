@@ -34,10 +34,10 @@ cprobe  probe 0    {cpad}
 * Circuit
 * ------------------------------------------------------------------------------
 
-xbias   vraw ib_ota ib_por ib_load 0 bias
+xbias   vraw ib_ota ib_por  0 bias
 xota    ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpor    ib_por ib_por 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtest   vraw vreg sel0 sel1 load_en por_h ib_load probe test_clk test_data 0 testif
+xtest   vraw vreg sel0 sel1 load_en por_h  probe test_clk test_data 0 testif
 
 .control
 set num_threads=1

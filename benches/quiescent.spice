@@ -19,10 +19,8 @@ vrefs  refs  0    {vref}
 rref   refs  vref 10k
 rok    vraw  vref_ok 10k
 
-xsup   vraw vreg vref vref_ok ib_load por_h por_n 0 supply
+xsup   vraw vreg vref vref_ok por_h por_n 0 supply
 
-* test-load current sink stand-in
-xload  ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tag load capacitor and the logic's leakage
 cload  vreg  0    10p

@@ -28,8 +28,7 @@ rref   refs  vref 10k
 vokd   okd   0    pwl(0 0 {vref_late > 0.5 ? tok : tramp} {vref_late > 0.5 ? 0 : vdd} {vref_late > 0.5 ? tok + 100n : tramp + 1u} {vdd})
 rok    okd   vref_ok 10k
 
-xsup   vraw vreg vref vref_ok ib_load por_h por_n 0 supply
-xload  ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsup   vraw vreg vref vref_ok por_h por_n 0 supply
 cload  vreg  0    10p
 iload  vreg  0    {iload}
 xleak  vreg  0    leakage
@@ -48,8 +47,7 @@ vrefss refss 0    {vref}
 rrefs  refss vrefs 10k
 roks   vraws vref_oks 10k
 
-xsups  vraws vregs vrefs vref_oks ib_loads por_hs por_ns 0 supply
-xloads ib_loads ib_loads 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsups  vraws vregs vrefs vref_oks por_hs por_ns 0 supply
 cloads vregs 0    10p
 iloads vregs 0    {iload}
 xleaks vregs 0    leakage

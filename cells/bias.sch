@@ -10,7 +10,6 @@ T {* ===========================================================================
 C {devices/iopin.sym} -380 -300 0 0 {name=p1 lab=vraw}
 C {devices/opin.sym} -380 -260 0 0 {name=p2 lab=ib_ota}
 C {devices/opin.sym} -380 -220 0 0 {name=p3 lab=ib_por}
-C {devices/iopin.sym} -380 -180 0 0 {name=p4 lab=ib_load}
 C {devices/iopin.sym} -380 -140 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MN1 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l1 sig_type=std_logic lab=ngate}
@@ -52,7 +51,6 @@ C {devices/lab_pin.sym} 180 -40 0 0 {name=l25 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l26 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 220 -40 0 1 {name=l27 sig_type=std_logic lab=vraw}
 T {unit mirror: 50 nA} 260 -110 0 0 0.2 0.2 {}
-T {ib_load is left open, since the test load no longer takes bias current.} 680 -110 0 0 0.2 0.2 {}
 T {MP5's 100 nA now pays for the reset comparator's doubled tail.} 680 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -40 0 0 {name=MS1 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -70 0 1 {name=l32 sig_type=std_logic lab=pgate}

@@ -13,7 +13,6 @@ C {devices/ipin.sym} -500 -780 0 0 {name=p3 lab=sel0}
 C {devices/ipin.sym} -500 -740 0 0 {name=p4 lab=sel1}
 C {devices/ipin.sym} -500 -700 0 0 {name=p5 lab=load_en}
 C {devices/ipin.sym} -500 -660 0 0 {name=p6 lab=por_h}
-C {devices/iopin.sym} -500 -620 0 0 {name=p7 lab=ib_load}
 C {devices/iopin.sym} -500 -580 0 0 {name=p8 lab=probe}
 C {devices/ipin.sym} -500 -540 0 0 {name=p9 lab=test_clk}
 C {devices/ipin.sym} -500 -500 0 0 {name=p10 lab=test_data}
@@ -334,9 +333,6 @@ C {devices/lab_pin.sym} 3800 700 0 0 {name=lMPout_g lab=load_en_hb}
 C {devices/lab_pin.sym} 3840 670 2 0 {name=lMPout_s lab=vreg}
 C {devices/lab_pin.sym} 3840 700 2 0 {name=lMPout_b lab=vreg}
 T {W/L 2/0.15 on a vreg well: 15 uA at ss_cold, where a long or vraw-biased PMOS passes 1 uA} 3880 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 860 0 0 {name=cw_ib_load m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 830 2 0 {name=lcw_ib_load_p lab=ib_load}
-C {devices/lab_pin.sym} 2800 890 2 0 {name=lcw_ib_load_m lab=vss}
 T {wire estimate} 2830 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MNtest_clk1 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 670 2 0 {name=lMNtest_clk1_d lab=test_clk}

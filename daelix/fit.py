@@ -429,8 +429,7 @@ def supply_body(setup, vraw_source, load=None):
         f"vrefs   refs   0      {setup.vref}",
         "rref    refs   vref   10k",
         "rok     vraw   vref_ok 10k",
-        "xsup    vraw vreg vref vref_ok ib_load por_h por_n 0 supply",
-        "xload   ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xsup    vraw vreg vref vref_ok por_h por_n 0 supply",
         f"cload   vreg   0      {CLOAD}",
         f"iload   vreg   0      {load}" if load is not None else
         f"bload   vreg   0      i = {ILOAD} * tanh(max(v(vreg), 0) / 0.05)",

@@ -12,9 +12,9 @@ xlim   vraw vss limiter
 xstore vraw vss storage
 
 * bias, regulator and reset
-xsup   vraw vreg vref vref_ok ib_load por_h por_n vss supply
+xsup   vraw vreg vref vref_ok por_h por_n vss supply
 
 * test interface
-xtest  vraw vreg sel0 sel1 load_en por_h ib_load probe test_clk test_data vss testif
+xtest  vraw vreg sel0 sel1 load_en por_h  probe test_clk test_data vss testif
 
 .ends frontend

@@ -2,10 +2,10 @@
 * supply.spice : bias, regulator and power-on reset joined
 * ==============================================================================
 
-.subckt supply vraw vreg vref vref_ok ib_load por_h por_n vss
+.subckt supply vraw vreg vref vref_ok por_h por_n vss
 
 * bias currents
-xbias  vraw ib_ota ib_por ib_load vss                       bias
+xbias  vraw ib_ota ib_por vss                               bias
 
 * regulator
 xreg   vraw vreg vref ib_ota vfb vtap vss                   regulator
@@ -16,7 +16,6 @@ xpor   vraw vreg vtap vref vref_ok ib_por por_h por_n vss   por
 * joining nets
 cw_ib_ota  ib_ota  vss  5f     $ wire estimate
 cw_ib_por  ib_por  vss  5f     $ wire estimate
-cw_ib_load ib_load vss  20f    $ wire estimate
 cw_vtap    vtap    vss  10f    $ wire estimate
 cw_vfb     vfb     vss  5f     $ wire estimate
 cw_vref    vref    vss  20f    $ wire estimate
