@@ -52,7 +52,7 @@ N 520 -500 520 -380 {lab=a}
 N 520 -500 650 -500 {lab=a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -250 0 0 {name=CA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 N 650 -500 650 -430 {lab=a}
-C {sky130_fd_pr/res_high_po.sym} 650 -400 0 0 {name=RZ W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 650 -400 0 0 {name=RZ W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
 N 630 -400 610 -400 {lab=vss}
 C {devices/lab_pin.sym} 610 -400 0 0 {name=lRZ_b lab=vss}
 N 650 -370 650 -280 {lab=z}
@@ -60,7 +60,7 @@ C {devices/lab_wire.sym} 650 -330 0 0 {name=l_z sig_type=std_logic lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -620 0 0 {name=CV model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -650 0 0 {name=lCV_t lab=s}
 C {devices/lab_pin.sym} 340 -590 0 0 {name=lCV_b lab=vraw}
-N 650 -220 650 0 {lab=vss}
+C {devices/lab_pin.sym} 650 -220 0 0 {name=lCA_b lab=vraw}
 N 650 -500 740 -500 {lab=a}
 N 740 -500 740 -650 {lab=a}
 N 740 -650 780 -650 {lab=a}
@@ -101,8 +101,8 @@ T {0.35/2000, 1.9 Mohm pull-down} 60 -400 0 0 0.2 0.2 {}
 T {sense s} 240 -570 0 0 0.2 0.2 {}
 T {0.42/6, mirrors twice the sense current} 400 -760 0 0 0.2 0.2 {}
 T {3/1, trips the first inverter} 400 -290 0 0 0.2 0.2 {}
-T {40x40 MIM, 3.2 pF, holds a below the zero} 600 -170 0 0 0.2 0.2 {}
-T {0.35/40, 37 kohm, zero of CA below the crossover} 680 -420 0 0 0.2 0.2 {}
+T {40x40 MIM, 3.2 pF to vraw, holds vraw - a below the zero} 600 -170 0 0 0.2 0.2 {}
+T {0.35/120, 110 kohm, zero of CA below the crossover} 680 -420 0 0 0.2 0.2 {}
 T {20x20 MIM, 0.8 pF, s follows a fast vraw rise} 250 -720 0 0 0.2 0.2 {}
 T {16/0.5 in 4 fingers, sets 15 mA at a forced 1.95 V} 700 -760 0 0 0.2 0.2 {}
 T {1/0.5, holds g low below the knee} 700 -290 0 0 0.2 0.2 {}
@@ -118,3 +118,7 @@ T {zero under CA and the storage stays the dominant pole (1 pF alone left 18 deg
 T {vraw after a reader's low, so MN1 pulls a down within nanoseconds of the rail passing the knee.} -100 280 0 0 0.2 0.2 {}
 T {MN1 at 3/1 with MD and MP1 at 12 and 6 um long keeps the trip of 1.5/1 with 8 and 4 um, doubles the pull} -100 310 0 0 0.2 0.2 {}
 T {on a and lifts the floor at ff_hot by 55 mV.} -100 340 0 0 0.2 0.2 {}
+T {CA returns to vraw, not vss: from RF onset a starts at 0 V, and with CA to vss it lagged vraw, so MP2} -100 370 0 0 0.2 0.2 {}
+T {held the shunt on at 37 to 46 uA below the knee and vraw stalled near 0.9 V. Tied to vraw, a rises with} -100 400 0 0 0.2 0.2 {}
+T {vraw and the shunt stays below 4 uA at onset; the direct path through the held gate goes, so RZ is} -100 430 0 0 0.2 0.2 {}
+T {three times longer to keep the zero under the crossover (54 to 60 deg at 10 uA).} -100 460 0 0 0.2 0.2 {}
