@@ -20,7 +20,7 @@ set mg_w      3.5   ; set mg_l      0.15
 set msh_w     5.0   ; set msh_l     0.15 ; set msh_nf  10
 set ca_w     40.0   ; set ca_l     40.0
 set cv_w     20.0   ; set cv_l     20.0
-set rz_w      0.35  ; set rz_l     40.0  ; set rz_segments  2
+set rz_w      0.35  ; set rz_l    120.0  ; set rz_segments  2
 set rs_w      0.35  ; set rs_l   2000.0  ; set rs_segments 40
 
 # ------------------------------------------------------------------------------
@@ -48,7 +48,7 @@ set ca_y      -42.0
 set cv_x       58.0
 set cv_y       27.2
 set rz_x       49.0
-set rz_y      -80.0
+set rz_y     -100.0
 set s_up_x     15.5
 set rs_x       19.0
 set rs_y      -49.0
@@ -375,16 +375,19 @@ for {set k 4} {$k < $rs_segments} {incr k 5} {
 # ------------------------------------------------------------------------------
 # Capacitor and zero resistor
 # ------------------------------------------------------------------------------
-# The bottom plate (metal3) is vss, joined to the strap through a via2 array.
-# The top plate (metal4) is z. The resistor's two segments are joined at their
-# lower ends, so a and z both leave at the top: a on metal3 from the a drop,
-# z on metal4 up into the plate.
+# The bottom plate (metal3) is vraw, reached by a metal3 tongue from its right
+# end that crosses the vss strap into the vraw strap. The tongue stays right of
+# the shunt so that vraw couples into neither g nor the device row. The top
+# plate (metal4) is z. The resistor's two segments are joined at their lower
+# ends, so a and z both leave at the top: a on metal3 from the a drop, z on
+# metal4 up into the plate.
 
 place $ca $ca_x $ca_y
-set plate_x [expr {$ca_w / 2.0 + 0.93}]
-set plate_y [expr {$ca_l / 2.0 + 0.2}]
-rect metal3 [expr {$ca_x - $plate_x}] [expr {$ca_y + $plate_y - 0.1}] [expr {$ca_x + $plate_x}] [expr {$vss_high - 0.5}]
-rect via2 [expr {$ca_x - $plate_x + 0.5}] [expr {$vss_low + 0.5}] [expr {$ca_x + $plate_x - 0.5}] [expr {$vss_high - 0.6}]
+set plate_x      [expr {$ca_w / 2.0 + 0.93}]
+set plate_y      [expr {$ca_l / 2.0 + 0.2}]
+set tongue_width 4.0
+set plate_right  [expr {$ca_x + $plate_x}]
+rect metal3 [expr {$plate_right - $tongue_width}] [expr {$ca_y + $plate_y - 0.1}] $plate_right [expr {$vraw_low + 1.0}]
 
 place $rz $rz_x $rz_y
 set rz_pad_low  [expr {$rz_segment / 2.0 - 0.055}]
