@@ -30,6 +30,8 @@ POUT = VREG_MIN * ILOAD     # W
 MAX_STEP = "27.3p"          # 1/40 of the RF period
 CALIBRATION_HOLD = 1.15     # V, below the regulated level, so in dropout
 CALIBRATION_STOP = 40e-6
+CALIBRATION_STEPS = 4
+CALIBRATION_TOLERANCE = 1e-3 # V
 TRIAL_STOP = 1.5e-6
 TRIAL_WINDOW = 0.5e-6
 CONFIRM_STOP = 3.0e-6
@@ -344,24 +346,42 @@ def simulate(setup, name, columns, stop, **deck):
 # Runs
 # ------------------------------------------------------------------------------
 
+def calibration_run(setup, index, hold):
+    columns = {"hold": "i(vhold)", "vreg": "v(vreg)"}
+    time, waves = simulate(setup, f"calibration{index}", columns, CALIBRATION_STOP, pav_dbm=-200.0,
+                           vraw=hold, hold=True, save_from=0.0, max_step="20n")
+    start, stop = CALIBRATION_STOP - 10e-6, CALIBRATION_STOP
+    return average(time, waves["vreg"], start, stop), -average(time, waves["hold"], start, stop)
+
+
 def calibrate(setup):
     """Threshold raw rail and load current with the RF off."""
-    columns = {"hold": "i(vhold)", "vreg": "v(vreg)"}
-    time, waves = simulate(setup, "calibration", columns, CALIBRATION_STOP, pav_dbm=-200.0,
-                           vraw=CALIBRATION_HOLD, hold=True, save_from=0.0, max_step="20n")
-    start, stop = CALIBRATION_STOP - 10e-6, CALIBRATION_STOP
-    vreg = average(time, waves["vreg"], start, stop)
-    dropout = CALIBRATION_HOLD - vreg
+    hold = CALIBRATION_HOLD
+    vreg, load = calibration_run(setup, 0, hold)
+    dropout = hold - vreg
     if not 0 < dropout < 0.1:
-        raise SearchError(f"vreg {vreg:.4f} V from a {CALIBRATION_HOLD} V raw rail is not in dropout")
+        raise SearchError(f"vreg {vreg:.4f} V from a {hold} V raw rail is not in dropout")
 
-    # The pass device is fully on in dropout, so its drop at 3 uA carries over
-    # to the threshold a few millivolts lower.
-    vraw = VREG_MIN + dropout
-    load = -average(time, waves["hold"], start, stop)
+    # The drop grows as the rail nears the regulated level, where the pass
+    # gate leaves its clamp, so the hold is moved by secant steps until vreg
+    # sits at VREG_MIN.
+    points = [(hold, vreg)]
+    hold = VREG_MIN + dropout
+    for index in range(1, CALIBRATION_STEPS + 1):
+        vreg, load = calibration_run(setup, index, hold)
+        points.append((hold, vreg))
+        if abs(vreg - VREG_MIN) <= CALIBRATION_TOLERANCE:
+            break
+        (hold_a, vreg_a), (hold_b, vreg_b) = points[-2:]
+        if vreg_b == vreg_a:
+            break
+        hold = hold_b + (VREG_MIN - vreg_b) * (hold_b - hold_a) / (vreg_b - vreg_a)
+    hold, vreg = points[-1]
+    if abs(vreg - VREG_MIN) > CALIBRATION_TOLERANCE:
+        raise SearchError(f"no raw rail found that holds vreg at {VREG_MIN} V: {hold:.4f} V gave {vreg:.4f} V")
     if not load > 0:
         raise SearchError(f"raw rail load {load:.3g} A with the RF off")
-    return vraw, load
+    return hold, load
 
 
 def released(time, por_n, vreg, start, stop):
