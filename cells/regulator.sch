@@ -64,10 +64,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -40 0 0 {name=CX model=cap_mim_m3_1 W=22.
 C {devices/lab_pin.sym} 1040 -70 0 0 {name=l33 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1040 -10 0 0 {name=l34 sig_type=std_logic lab=vraw}
 T {1 pF: the gate rides vraw on fast edges} 1100 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -40 0 0 {name=CC model=cap_mim_m3_1 W=38.73 L=38.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -40 0 0 {name=CC model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -70 0 0 {name=l35 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 1460 -10 0 0 {name=l36 sig_type=std_logic lab=vreg}
-T {3 pF compensation into the buffer's source, bottom plate on vreg} 1520 -110 0 0 0.2 0.2 {}
+T {1.5 pF into the buffer's source, bottom plate on vreg: the tail over it sets the 0.1 V/us that vreg climbs after RF onset} 1520 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 -40 0 0 {name=MCG L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l37 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1860 -40 0 0 {name=l38 sig_type=std_logic lab=cascode}

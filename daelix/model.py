@@ -26,7 +26,7 @@ ILOAD = 3e-6                # A
 VRAIL = 1.14                # V, regulated rail reached
 VRELEASE = 0.6              # V on por_n, as in the onset deck
 ONSET_STOP = 12e-6          # s of the model from RF onset
-AGREEMENT_STOP = 10e-6      # s of the transistors from RF onset
+AGREEMENT_STOP = 14e-6      # s of the transistors from RF onset
 SETTLE_SPAN = 2e-6          # s, tail that the settled rail is taken from
 
 HELD_DBM = -10.0

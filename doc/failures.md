@@ -168,7 +168,7 @@ Each note gives what failed, its cause and its fix.
 83. One 100% low of 2 us with 20 ns edges (reader bench) took vreg to 0.93 V at tt and reset the tag at ff_hot on 20 pF. The drain bench, with the carrier off and 3 uA on vreg, reads 13.5 uA from vraw at 1.20 V at ff_hot: 8.3 uA through the multiplier's native devices in reverse, 4.7 uA for the load, bias, regulator, reset and the logic's leakage, 0.4 uA in the limiter. At tt the total is 6.0 uA and at ss_cold 4.3 uA. The native device's model covers L only up to 0.908 um, so its leak cannot be cut by length; a series device gated from the pump node is the next step and needs the multiplier redrawn. Fix so far: a storage cell of 100 pF (MIM, two plates stacked) beside the die's 20 pF, fitted into the model (startup_rail 4.39 us at ff_hot). With it the -6 dBm low lowers vraw by 0.12 V at tt and 0.24 V at ff_hot.
 84. With the storage cell, the onset deck and the agreement's transistor onset stopped at 40 fs with a time step too small at a regulator node under the trapezoidal rule. Both integrate with gear now.
 85. On 120 pF the limiter's phase margin at 10 uA fell to 18 to 21 deg (50.7 deg on 20 pF), because its 1 pF hold on node a and the storage formed two integrators, and a whole-circuit onset at ff_hot rang. The limloop deck had 20 pF written into its loop formula, so it now reads the capacitor from the element. Removing the hold gave -72 deg. Fix: a 3.2 pF hold in series with 37 kohm, 0.8 pF from vraw to the sense node and a wider trip device (61 to 65 deg at 10 uA, clamp 1.361 to 1.822 V at 1 uA and 1 mA). A slope-triggered surge shunt tried first did not fire in the reader run and pulled the rail to 1.15 V while holding, so it was removed. limstep still reads 2.066 V at ss_cold.
-86. A regulator compensated through a common-gate current buffer, with 1 pF from vraw to the pass gate, met the linefall rows for a 0.1 V droop at every corner and 79 deg of phase margin at 3 sigma, but the whole-circuit runs at tt put vraw at 1.335 V and vreg near 1.08 V at -6 dBm before any low, and onset_vreg_low read 1.0725 V. The cause was the limiter at RF onset (note 91), not the regulator. With the limiter repaired it was merged, and one linefall run at the three corners read vreg 1.132 V lowest at ss_cold on the 45 uA return (0.685 V with the Miller regulator), with the upper window and the reset met.
+86. A regulator compensated through a common-gate current buffer, with 1 pF from vraw to the pass gate, met the linefall rows for a 0.1 V droop at every corner and 79 deg of phase margin at 3 sigma, but the whole-circuit runs at tt put vraw at 1.335 V and vreg near 1.08 V at -6 dBm before any low, and onset_vreg_low read 1.0725 V. Two causes were found. The limiter held vraw near 0.9 to 1.3 V from RF onset (note 91), and after it the regulator climbed at its slew rate, the 150 nA tail over the 3 pF capacitor, about 0.05 V/us, so vreg was still at 1.10 V at 8 us at tt and ff_hot (whole-circuit onset runs in a clean-clone CI run, and a block run of bias, regulator and reset driven by the onset's own raw rail). Fix: the capacitor is 1.5 pF, which reached 1.14 V at 3.6 to 5.6 us in the block run with vreg at least 1.1403 V after it. With the limiter repaired the regulator was merged, and one linefall run at the three corners read vreg 1.132 V lowest at ss_cold on the 45 uA return (0.685 V with the Miller regulator), with the upper window and the reset met.
 87. The reset asserted late on a 4 us brown-out (vreg 0.74 to 0.83 V), because the 50 nA tail took 0.8 us to turn the comparator. More tail alone, a capacitor to the output and a regenerative boost each failed (figures on branch wt-por). Fix: a slope detector on vraw that switches the hysteresis device out on a fall faster than about 0.1 V/us, a 100 nA tail paid by removing the unused ib_load branch of the bias. The reset now asserts at vreg 0.91 to 0.96 V on the fast sags. On a reader's low at ff_hot and +10 dBm, where vreg falls to 0.924 V, it now asserts too.
 88. The probe buffer's loop read 14 to 18 deg into 60 pF. Fix: tail at half the bias, pull-down at six times, LVT output 16/1, 0.8 pF Miller with 300 kohm (53 to 112 deg).
 89. Test load, fourth and fifth attempts: a plain 400 kohm res_high_po read 2.70 to 3.18 uA over the corners. Kept: 305 kohm in series with an nfet_01v8 of W/L 1.6/16 in triode, 2.98 to 3.02 uA over the corners and 3.002 to 3.026 uA at 3 sigma.
