@@ -187,16 +187,16 @@ The reader's field of the air interface (EPC UHF Gen2) was put into whole-circui
 |      | vraw reached 2.331 V at ss_cold on the       |           | pF into the sense node; reader_vraw 1.911 V  | at ss_cold)                      |
 |      | return                                       |           | at ss_cold                                   |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
-| 28   | The Miller capacitor holds the pass gate     | high      | Open; a current-buffer regulator on branch   | reader_vreg_low, linefall (open) |
-|      | while vraw falls, so vreg leaves its window  |           | wt-regulator met the droop case but broke    |                                  |
-|      | in every low                                 |           | onset_vreg_low                               |                                  |
+| 28   | The Miller capacitor holds the pass gate     | high      | Current-buffer regulator with 1 pF from vraw | reader_vreg_low (open at         |
+|      | while vraw falls, so vreg leaves its window  |           | to the pass gate; the reader rows are met at | ff_hot), linefall (open at       |
+|      | in every low                                 |           | tt and ss_cold                               | ss_cold)                         |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
 | 29   | At ff_hot the rail loses 13.5 uA through a   | high      | 100 pF storage cell fitted into the model;   | drain, reader, startup_rail      |
 |      | low, 8.3 uA of it the multiplier's native    |           | the leak itself is not cut                   |                                  |
 |      | devices in reverse                           |           |                                              |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
-| 30   | On 120 pF the limiter's loop fell to 18 deg  | high      | 3.2 pF hold with 37 kohm, limloop reads the  | limiter_stability                |
-|      | at 10 uA                                     |           | storage from its element                     |                                  |
+| 30   | On 120 pF the limiter's loop fell to 18 deg  | high      | 3.2 pF hold with a zero resistor, limloop    | limiter_stability                |
+|      | at 10 uA                                     |           | reads the storage from its element           |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
 | 31   | The probe buffer's loop read 14 to 18 deg    | medium    | Buffer resized, 53 deg at worst              | probe_stability                  |
 |      | into 60 pF                                   |           |                                              |                                  |
@@ -207,4 +207,21 @@ The reader's field of the air interface (EPC UHF Gen2) was put into whole-circui
 | 33   | The datasheet's efficiency counted the       | medium    | Efficiency is vreg times the load over the   | datasheet tests                  |
 |      | shunt's current                              |           | available power, the DC power into vraw      |                                  |
 |      |                                              |           | beside it                                    |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 34   | The bias cell's open port forced every       | high      | Port removed; the operating point converges  | vreg, por_released               |
+|      | whole-circuit operating point onto the       |           | by gmin stepping                             |                                  |
+|      | transient fallback, and the rf run started   |           |                                              |                                  |
+|      | below the clamp                              |           |                                              |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 35   | From RF onset the limiter held the shunt on  | high      | Hold capacitor returned to vraw, zero        | onset_vreg_low, startup rows,    |
+|      | at 37 to 46 uA below the knee, and vraw      |           | resistor 120 um                              | model_agreement                  |
+|      | stalled near 0.9 V                           |           |                                              |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 36   | After the limiter's repair, vreg climbed     | high      | Compensation capacitor 1.5 pF; vreg_step_off | onset_vreg_low, model_agreement  |
+|      | from onset at the regulator's slew of 0.05   |           | and linefall_high are then open              |                                  |
+|      | V/us and stood at 1.10 V at 8 us             |           |                                              |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 37   | At +10 dBm onset the sense capacitor fires   | medium    | Open; a smaller sense capacitor failed the   | overdrive (2 us only),           |
+|      | near 1.0 V and holds vraw near 1.1 V for     |           | reader rows at tt                            | reader_vreg_low                  |
+|      | over a microsecond                           |           |                                              |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+

@@ -174,3 +174,8 @@ Each note gives what failed, its cause and its fix.
 89. Test load, fourth and fifth attempts: a plain 400 kohm res_high_po read 2.70 to 3.18 uA over the corners. Kept: 305 kohm in series with an nfet_01v8 of W/L 1.6/16 in triode, 2.98 to 3.02 uA over the corners and 3.002 to 3.026 uA at 3 sigma.
 90. The bias cell's ib_load port stayed open when the reset's bias branch was removed, and nothing else loaded it. Every whole-circuit operating point then met a singular matrix and fell back to ngspice's transient operating point, which stopped before the 120 pF storage had charged. The rf deck started vraw at 1.28 V at tt instead of its clamp, vreg still drifted by 3 mV at 8 us, and the settling step printed no vreg. Fix: the port and the diode loads that benches hung on it are removed. The operating point converges by gmin stepping, and one rf run at tt started at the 1.606 V clamp and read vreg 1.1911 V.
 91. From RF onset the limiter's held node a starts at 0 V. With CA to vss it could only be charged by MP1's current below the knee, while CV lifted s on the onset's 0.4 V/us, so the second inverter held the shunt on at 37 to 46 uA below the knee. vraw stalled near 0.9 V and vreg had not reached 1.14 V after 8 us at tt (one onset run). A limiter alone fed 46 uA into 120 pF showed the same within a second at every corner, and also without CV. A weak nfet of 0.42/2 from vraw to a, gated by g, only cut the current to 41 uA. Fix: CA returns to vraw, so a rises with vraw and the shunt draws at most 4 uA at onset, and RZ goes from 40 to 120 um, since the direct path through the held gate is gone (54 to 60 deg at 10 uA, limstep peaks within 25 mV of before). One onset run at tt on the schematic limiter then reached 1.14 V at 4.95 us.
+92. From RF onset at +10 dBm the limiter's sense capacitor lifts s on the 3 V/us rise near 1.0 V, MN1 pulls the held node down, and the shunt takes about 330 uA, holding vraw near 1.1 V for more than a microsecond at tt. The overdrive bench's 2 us run therefore ends at 1.10 to 1.33 V, below the clamp. A limiter alone fed from 2.5 V through 3.5 kohm into 120 pF stalled at 1.10 V (tt), 1.22 V (ss_cold) and 0.97 V (ff_hot). A 0.2 pF sense capacitor reached the clamp within 1 us, but limstep rose to 2.103 V at ss_cold and the +10 dBm reader run at tt read vreg 1.114 to 1.267 V; 0.4 pF read 1.144 to 1.252 V there. A pfet diode from vraw to the held node slowed the rise further and lifted the 1 mA clamp by 60 mV at tt. No fix is in and the 0.8 pF stays. device_stress and rf_peak judge only the first 2 us from onset, and the settled stress at +10 dBm is judged by reader_device_stress and step_device_stress.
+93. The threshold search took the regulator's drop as constant below its regulated level. With the current-buffer regulator the drop was 40 mV at a 1.174 V hold against 34 mV at 1.15 V, so the first trial read vreg 1.1344 V, outside the 5 mV threshold state, and the search stopped (clean-clone CI run). Fix: secant steps on the hold until vreg is within 1 mV of 1.14 V. One efficiency run at tt then found -17.96 dBm and confirmed -17.86 dBm.
+94. The regulator's planted capacitor fault, a hundred times the area of the 3 pF capacitor, kept the model's regulator fit from settling within 2000 us, so startup_rail printed no figure and the fault was not counted as caught (clean-clone CI run). It is now ten times the area of the 1.5 pF capacitor, and one model run at tt read 12 us on startup_rail, the run's length and a lower bound.
+95. The model's raw rail at tt had not settled within the agreement's 10 us on 120 pF (time constants of 1.69 and 0.69 us in the last 2 us), so the agreement rows printed no figure. Both the model and the transistor onset run 14 us now. One agreement run at tt read 0.001% on vraw, 3.8% on the held current and 1.09 us on the rail time.
+
