@@ -68,72 +68,86 @@ The controller runs from vreg, 1.14 to 1.26 V, below the 1.28 V of sky130_fd_sc_
 
 ## 6. Results
 
-The tables below give each row of the three configurations from `.ci/run` on a clean clone of commit f75f6e6 (`signoff run` on signoff/frontend.toml, verdict SIGNOFF OPEN, and on signoff/limiter.toml and signoff/multiplier.toml, both SIGNOFF PASS), which took 27.9 minutes on 8 cores. They were written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a Miller capacitor a hundred times too large in the regulator, which the model's fit turns into 12 us on startup_rail at tt and ss_cold, and a missing contact in the limiter's layout), and all four were caught in that run.
+The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 7c0f5e2, which took 41.5 minutes on 8 cores and 209 CPU minutes while `make reader` ran beside it on three cores. That run ended SIGNOFF FAIL, since reset_while_low and onset_vreg_high had not yet been entered in signoff/pending, and it stopped before signoff/limiter.toml and signoff/multiplier.toml. Every later commit changes only documents, the pending list and the ride-through table, so the circuit is the one that the table judges. The limiter's own configuration ended SIGNOFF PASS on its redrawn layout (one `signoff run signoff/limiter.toml` on the branch that redrew it), and the multiplier has not changed since its last SIGNOFF PASS. The table was written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures, and the two rows marked fail stand there now. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a regulator compensation capacitor ten times too large, which the model's fit turns into 12 us on startup_rail, and a missing contact in the limiter's layout), and the first three were caught in that run. The fourth was caught in the limiter's own run.
 
 | Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
-| vreg_typical (V) | 1.191 |  |  | 1.14 to 1.26 | extracted core | 43% | pass |
-| vreg (V) | 1.191 | 1.192 | 1.185 | 1.14 to 1.26 | extracted core | 38% | pass |
-| por_released (V) | 1.191 | 1.192 | 1.185 | at least 1 | extracted core | 19% | pass |
-| vraw_limit (V) | 1.565 | 1.783 | 1.320 | at most 1.95 | extracted core | 9% | pass |
-| efficiency (%) | 21.12 |  |  | at least 3 | extracted core | 604% | pass |
-| sensitivity (dBm) | -17.91 |  |  | at most -10 | extracted core | 79% | not judged (stretch) |
-| por_release (V) | 1.048 | 1.055 | 1.043 | 1 to 1.1 | schematic | 43% | pass |
-| por_hysteresis (mV) | 69.76 | 65.69 | 78.64 | at least 40 | schematic | 64% | pass |
-| por_release_mismatch (V), 3 sigma of 30 | 1.078 |  |  | 1 to 1.1 | schematic | 22% | pass |
-| por_hysteresis_mismatch (mV), 3 sigma of 30 | 64.31 |  |  | at least 40 | schematic | 61% | pass |
-| quiescent (uA) | 1.467 |  |  | at most 1.5 | schematic | 2% | pass |
-| vreg_mismatch (V), 3 sigma of 30 | 1.153 |  |  | 1.14 to 1.26 | schematic | 11% | pass |
-| regulator_stability (deg) | 94.98 | 95.30 | 87.07 | at least 45 | schematic | 93% | pass |
-| limiter_stability (deg) | 50.69 | 55.81 | 47.10 | at least 45 | extracted | 5% | pass |
-| startup_regulator (V) | 1.191 | 1.190 | 1.185 | 1.14 to 1.26 | schematic | 38% | pass |
-| startup_reset (V) | 1.191 | 1.190 | 1.185 | at least 1 | schematic | 19% | pass |
-| probe_accuracy (mV) | 1.479 | 2.104 | 1.184 | at most 15 | extracted core | 86% | pass |
-| model_agreement (%) | 0.0005 | 0.0011 | 0.0019 | at most 5 | model against extracted core | 100% | pass |
-| startup_rail (us) | 1.951 | 1.620 | 2.300 | at most 10 | model | 77% | pass |
-| startup_release (us) | 1.318 | 1.135 | 1.436 | at most 10 | model | 86% | pass |
+| vreg_typical (V) | 1.197 |  |  | 1.14 to 1.26 | extracted core | 47% | pass |
+| vreg (V) | 1.197 | 1.194 | 1.194 | 1.14 to 1.26 | extracted core | 45% | pass |
+| por_released (V) | 1.197 | 1.194 | 1.194 | at least 1 | extracted core | 19% | pass |
+| vraw_limit (V) | 1.244 | 1.330 | 1.106 | at most 1.95 | extracted core | 32% | pass |
+| efficiency (%) | 20.23 |  |  | at least 3 | extracted core | 574% | pass |
+| sensitivity (dBm) | -17.72 |  |  | at most -10 | extracted core | 77% | not judged (stretch) |
+| por_release (V) | 1.056 | 1.058 | 1.045 | 1 to 1.1 | schematic | 42% | pass |
+| por_hysteresis (mV) | 73.60 | 67.56 | 76.19 | at least 40 | schematic | 69% | pass |
+| por_release_mismatch (V), 3 sigma of 30 | 1.085 |  |  | 1 to 1.1 | schematic | 15% | pass |
+| por_hysteresis_mismatch (mV), 3 sigma of 30 | 65.77 |  |  | at least 40 | schematic | 64% | pass |
+| quiescent (uA) | 1.472 |  |  | at most 1.5 | schematic | 2% | pass |
+| vreg_mismatch (V), 3 sigma of 30 | 1.159 |  |  | 1.14 to 1.26 | schematic | 15% | pass |
+| regulator_stability (deg) | 57.93 | 64.38 | 56.82 | at least 45 | schematic | 26% | pass |
+| limiter_stability (deg) | 60.04 | 53.79 | 52.56 | at least 45 | extracted | 17% | pass |
+| startup_regulator (V) | 1.197 | 1.194 | 1.188 | 1.14 to 1.26 | schematic | 40% | pass |
+| startup_reset (V) | 1.197 | 1.194 | 1.188 | at least 1 | schematic | 19% | pass |
+| probe_accuracy (mV) | 1.479 | 2.104 | 1.183 | at most 15 | extracted core | 86% | pass |
+| model_agreement (%) | 0.0010 | 0.0006 | 0.0105 | at most 5 | model against extracted core | 100% | pass |
+| startup_rail (us) | 5.051 | 3.726 | 5.007 | at most 10 | model | 49% | pass |
+| startup_release (us) | 3.425 | 3.479 | 4.198 | at most 10 | model | 58% | pass |
 | logic_bench | 0 |  |  | at most 0 | RTL | n/a | pass |
 | logic_reset | 0 |  |  | at most 0 | RTL | n/a | pass |
 | logic_setup_slack (ns) | 690.3 |  |  | at least 0 | routed layout | n/a | pass |
 | logic_hold_slack (ns) | 0.2210 |  |  | at least 0 | routed layout | n/a | pass |
 | logic_route | 0 |  |  | at most 0 | routed layout | n/a | pass |
-| device_stress (V) | 2.770 | 2.950 | 2.572 | at most 3.6 | extracted core | 18% | pass |
-| rf_peak (V) | 1.835 | 1.751 | 1.984 | at most 3.6 | extracted core | 45% | pass |
-| clamp_low_current (V) | 1.553 | 1.772 | 1.306 | at least 1.27 | extracted | 3% | pass |
-| clamp_high_current (V) | 1.559 | 1.777 | 1.315 | at most 1.85 | extracted | 4% | pass |
-| clamp_low_mismatch (V), 3 sigma of 30 | 1.532 |  |  | at least 1.27 | extracted | 21% | pass |
-| clamp_high_mismatch (V), 3 sigma of 30 | 1.583 |  |  | at most 1.85 | extracted | 14% | pass |
-| limiter_tester_current (mA) | 13.42 | 12.23 | 14.66 | at most 20 | extracted | 27% | pass |
-| limstep_peak (V) | 1.901 | 2.074 | 1.686 | at most 1.95 | extracted | -6% | open |
-| por_reassertion (V) | 0.9784 | 0.9895 | 0.9639 | at least 0.9 | schematic | 7% | pass |
-| reset_while_low (V) | 0.0037 | 0.0036 | 0.0010 | at most 0.1 | schematic | 96% | pass |
-| reset_reference_late (V) | 0.0028 | 0.0017 | 0.0025 | at most 0.1 | schematic | 97% | pass |
-| vreg_overshoot (V) | 1.210 | 1.194 | 1.219 | at most 1.26 | schematic | 3% | pass |
-| test_load_on (uA) | 3.100 | 2.897 | 3.089 | 2.85 to 3.15 | extracted core | 16% | pass |
-| test_load_mismatch (uA), 3 sigma of 30 | 3.600 |  |  | 2.85 to 3.15 | schematic | -150% | open |
-| test_load_off (nA) | 0.0000 | 0.0000 | 0.6772 | at most 10 | extracted core | 93% | pass |
-| probe_vreg_low (V) | 1.176 | 1.174 | 1.174 | at least 1.14 | extracted core | 3% | pass |
-| probe_vreg_high (V) | 1.194 | 1.194 | 1.188 | at most 1.26 | extracted core | 5% | pass |
-| probe_vreg_err (mV) | 1.939 | 1.473 | 2.251 | at most 15 | extracted core | 85% | pass |
-| probe_reset (V) | 1.176 | 1.174 | 1.174 | at least 1 | extracted core | 17% | pass |
-| vraw_step_limit (V) | 2.165 | 2.379 | 1.319 | at most 1.95 | extracted core | -22% | open |
-| step_device_stress (V) | 3.419 | 3.588 | 2.572 | at most 3.6 | extracted core | 0% | pass |
-| linestep_high (V) | 1.241 | 1.223 | 1.255 | at most 1.26 | schematic | 0% | pass |
-| linestep_low (V) | 1.140 | 1.140 | 1.141 | at least 1.14 | schematic | 0% | pass |
-| vreg_light_load (V) | 1.243 | 1.241 | 1.244 | at most 1.26 | schematic | 1% | pass |
-| vreg_step_on (V) | 1.130 | 1.134 | 1.128 | at least 1.14 | schematic | -1% | open |
-| vreg_step_off (V) | 1.252 | 1.247 | 1.245 | at most 1.26 | schematic | 1% | pass |
-| reset_through_step (V) | 1.130 | 1.134 | 1.128 | at least 1 | schematic | 13% | pass |
-| onset_vreg_high (V) | 1.258 | 1.257 | 1.211 | at most 1.26 | extracted core | 0% | pass |
+| device_stress (V) | 2.422 | 2.457 | 2.343 | at most 3.6 | extracted core | 32% | pass |
+| rf_peak (V) | 1.821 | 1.689 | 1.969 | at most 3.6 | extracted core | 45% | pass |
+| clamp_low_current (V) | 1.604 | 1.819 | 1.361 | at least 1.27 | extracted | 7% | pass |
+| clamp_high_current (V) | 1.609 | 1.822 | 1.369 | at most 1.85 | extracted | 2% | pass |
+| clamp_low_mismatch (V), 3 sigma of 30 | 1.590 |  |  | at least 1.27 | extracted | 25% | pass |
+| clamp_high_mismatch (V), 3 sigma of 30 | 1.623 |  |  | at most 1.85 | extracted | 12% | pass |
+| limiter_tester_current (mA) | 13.47 | 12.26 | 14.70 | at most 20 | extracted | 27% | pass |
+| limstep_peak (V) | 1.859 | 2.057 | 1.628 | at most 1.95 | extracted | -5% | open |
+| por_reassertion (V) | 0.9820 | 0.9904 | 0.9691 | at least 0.9 | schematic | 8% | pass |
+| reset_while_low (V) | 0.9990 | 0.0034 | 0.9999 | at most 0.1 | schematic | -900% | fail |
+| reset_reference_late (V) | 0.0038 | 0.0039 | 0.0030 | at most 0.1 | schematic | 96% | pass |
+| vreg_overshoot (V) | 1.199 | 1.201 | 1.197 | at most 1.26 | schematic | 5% | pass |
+| test_load_on (uA) | 3.023 | 2.991 | 2.994 | 2.85 to 3.15 | extracted core | 42% | pass |
+| test_load_mismatch (uA), 3 sigma of 30 | 3.028 |  |  | 2.85 to 3.15 | schematic | 41% | pass |
+| test_load_off (nA) | 0.0001 | 0.0000 | 0.7437 | at most 10 | extracted core | 93% | pass |
+| probe_vreg_low (V) | 1.184 | 1.186 | 1.179 | at least 1.14 | extracted core | 3% | pass |
+| probe_vreg_high (V) | 1.197 | 1.199 | 1.194 | at most 1.26 | extracted core | 5% | pass |
+| probe_vreg_err (mV) | 1.884 | 3.800 | 2.294 | at most 15 | extracted core | 75% | pass |
+| probe_reset (V) | 1.184 | 1.186 | 1.179 | at least 1 | extracted core | 18% | pass |
+| probe_stability (deg) | 56.60 | 68.57 | 53.33 | at least 45 | schematic | 19% | pass |
+| brownout_reset (V) | 0.0000 | 0.0024 | 0.0004 | at most 0.1 | schematic | 98% | pass |
+| brownout_release (V) | 1.175 | 1.180 | 1.172 | at least 1 | schematic | 17% | pass |
+| brownout_vreg (V) | 1.175 | 1.180 | 1.172 | 1.14 to 1.26 | schematic | 27% | pass |
+| vraw_step_limit (V) | 1.747 | 1.900 | 0.7588 | at most 1.95 | extracted core | 3% | pass |
+| step_device_stress (V) | 2.971 | 3.080 | 2.148 | at most 3.6 | extracted core | 14% | pass |
+| reader_vraw (V) | 1.638 | 1.884 | 1.405 | at most 1.95 | extracted core | 3% | pass |
+| reader_device_stress (V) | 2.837 | 3.063 | 2.587 | at most 3.6 | extracted core | 15% | pass |
+| reader_vreg_low (V) | 1.138 | 1.162 | 0.7248 | at least 1.14 | extracted core | -36% | open |
+| reader_vreg_high (V) | 1.263 | 1.236 | 1.267 | at most 1.26 | extracted core | -1% | open |
+| reader_reset | 1.0000 | 1.0000 | -0.0000 | at least 0.5 | extracted core | -100% | open |
+| linestep_high (V) | 1.214 | 1.237 | 1.216 | at most 1.26 | schematic | 2% | pass |
+| linestep_low (V) | 1.141 | 1.141 | 1.141 | at least 1.14 | schematic | 0% | pass |
+| linefall_low (V) | 1.145 | 1.114 | 1.154 | at least 1.14 | schematic | -2% | open |
+| linefall_high (V) | 1.275 | 1.268 | 1.246 | at most 1.26 | schematic | -1% | open |
+| linefall_reset | 0.9991 | 0.9990 | 0.9991 | at least 0.5 | schematic | 100% | pass |
+| vreg_light_load (V) | 1.222 | 1.212 | 1.230 | at most 1.26 | schematic | 2% | pass |
+| vreg_step_on (V) | 1.110 | 1.110 | 1.112 | at least 1.14 | schematic | -3% | open |
+| vreg_step_off (V) | 1.261 | 1.262 | 1.253 | at most 1.26 | schematic | -0% | open |
+| reset_through_step (V) | 1.110 | 1.110 | 1.112 | at least 1 | schematic | 11% | pass |
+| regulator_stability_mismatch (deg), 3 sigma of 30 |  | 49.07 | 51.80 | at least 45 | schematic | 9% | pass |
+| vreg_mismatch_corners (V), 3 sigma of 30 |  | 1.165 | 1.151 | 1.14 to 1.26 | schematic | 9% | pass |
+| onset_vreg_high (V) | 1.213 | 1.277 | 1.195 | at most 1.26 | extracted core | -1% | fail |
 | onset_vreg_low (V) | 1.140 | 1.140 | 1.140 | at least 1.14 | extracted core | 0% | pass |
 | model_held_current (%) | 3.843 | 3.303 | 2.013 | at most 5 | model against extracted core | 23% | pass |
-| model_rail_time (us) | 0.3737 | 0.4464 | 0.8159 | at most 2 | model against extracted core | 59% | pass |
-| model_release_time (us) | 0.8701 | 0.6009 | 1.447 | at most 2 | model against extracted core | 28% | pass |
-| return_loss (dB) | 48.05 |  |  | at least 10 | extracted core | 380% | not judged (stretch) |
+| model_rail_time (us) | 1.086 | 0.1725 | 0.6319 | at most 2 | model against extracted core | 46% | pass |
+| model_release_time (us) | 0.2298 | 0.1128 | 1.002 | at most 2 | model against extracted core | 50% | pass |
+| return_loss (dB) | 49.15 |  |  | at least 10 | extracted core | 392% | not judged (stretch) |
 
-The efficiency bench of that run found the threshold at -18.01 dBm available in one trial and confirmed -17.91 dBm, where the extracted core showed 48.1 dB of return loss against the bench antenna, and it took 227 s of CPU. The linestep and onset rows show 0% margin because their figures sit within a few millivolts of the limit (onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound). After the sign-off runs, .ci/run fitted the model at the three corners and swept it, and the committed doc/datasheet.md and its plots were written by the committed generator from that run's files.
+The efficiency bench of that run set the raw-rail hold at 1.1822 V by secant steps, found the threshold at -17.82 dBm available in two trials and confirmed -17.72 dBm, where the extracted core showed 49.2 dB of return loss against the bench antenna, and it took 282 s of CPU. onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound. The datasheet was not written in that run, because `make check` failed before it.
 
-The drawn blocks' own configurations gave the following rows on their extracted netlists.
+The drawn blocks' own configurations gave the following rows on their extracted netlists in the clean-clone run of f75f6e6. The limiter has been redrawn since, and the figures of its later run are not copied here.
 
 | Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -147,21 +161,11 @@ The drawn blocks' own configurations gave the following rows on their extracted 
 
 ### 6.1 Reader's field
 
-A reader talks by dropping its carrier, so the front end now carries a storage cell of about 100 pF (cells/storage.sch, MIM on met3 and met4 stacked) beside the die's 20 pF, and the model fits that cell at each corner. The reader bench puts one 100% low of 2 us with 20 ns edges into a settled tag with 3 uA on vreg, at -6 and +10 dBm. The linefall, brownout, probeloop and drain benches are block benches beside it. The tables of section 6 above come from the run of f75f6e6, before these changes, and no whole CI run has been made of the present circuit yet.
+A reader talks by dropping its carrier, so the front end carries a storage cell of about 100 pF (cells/storage.sch, MIM on met3 and met4 stacked) beside the die's 20 pF, and the model fits that cell at each corner. The reader bench puts one 100% low of 2 us with 20 ns edges into a settled tag with 3 uA on vreg, at -6 and +10 dBm. The linefall, brownout, probeloop and drain benches are block benches beside it. The regulator is compensated through a common-gate current buffer with 1 pF from vraw to the pass gate, so that the pass gate follows vraw in both directions, and the limiter's holding capacitor returns to vraw, so that its shunt stays off below the knee from RF onset.
 
-The figures below come from single `signoff sim` runs made on the merged circuit (limiter re-compensated for 120 pF, reset with a fast-fall path, the earlier regulator) at the commit that merged them, 3292b0c, and on the branches that preceded it.
+In the run of section 6 the reader rows are met at ss_cold at both levels and at tt at -6 dBm. At tt and +10 dBm vreg reads 1.138 to 1.263 V, a few millivolts outside its window. At ff_hot the rail itself falls through the low and the reset asserts at +10 dBm. The drain bench with the carrier off and 3 uA on vreg read 6.0 uA (tt), 4.3 uA (ss_cold) and 13.5 uA (ff_hot) from vraw at 1.20 V on an earlier circuit, and at ff_hot 8.3 uA of it is the multiplier's native devices leaking back, which the storage alone cannot carry through a 2 us low within the hot corner's 0.11 V of headroom. The compensation capacitor of 1.5 pF lets vreg climb from RF onset within the startup and agreement rows, but it leaves less damping for the load step, the 5 mA linefall return, the ss_cold onset and the 1 us raw-rail ramp, which stand open in signoff/pending with the attempts in doc/failures.md.
 
-| Row | tt | ss_cold | ff_hot | Limit | Status |
-|---|---|---|---|---|---|
-| reader_vraw, +10 dBm (V) | 1.702 | 1.911 | not run on the merged circuit | at most 1.95 | met where run |
-| reader_vreg_low (V) | 1.083 | 1.121 | 1.038 (-6 dBm, earlier limiter) | at least 1.14 | open |
-| limiter_stability at 10 uA, 120 pF (deg) | 63.7 | 64.9 | 61.0 | at least 45 | met |
-| limstep_peak (V) | 1.866 | 2.066 | 1.630 | at most 1.95 | open |
-| probe_stability (deg) | 56.6 | 68.6 | 53.3 | at least 45 | met |
-| brownout_reset (V) | 2.3e-5 | 1.6e-4 | 5.9e-5 | at most 0.1 | met |
-| test_load_mismatch, 3 sigma of 30 (uA) | 3.002 to 3.026 | | | 2.85 to 3.15 | met |
-
-The drain bench with the carrier off and 3 uA on vreg reads 6.0 uA (tt), 4.3 uA (ss_cold) and 13.5 uA (ff_hot) from vraw at 1.20 V. At ff_hot 8.3 uA of it is the multiplier's native devices leaking back, which the storage alone cannot carry through a 2 us low within the hot corner's 0.11 V of headroom. The ride-through table of `make reader` (90% lows of 3.3 and 13.1 us at +10 dBm) is doc/ridethrough.csv, made on bafba13 before the limiter and reset changes, and every case there misses vreg's low bound by 6 to 46 mV.
+The ride-through table of `make reader` (90% lows of 3.3 and 13.1 us at +10 dBm) is doc/ridethrough.csv, made on d9920ad, whose circuit is that of section 6. The 3.3 us low rides through at tt and ss_cold and resets the tag at ff_hot. The three 13.1 us runs did not finish within the reader bench's 20 minutes, on a machine that ran the clean-clone CI beside them, and print no figure.
 
 ## 7. Crossings
 
@@ -183,4 +187,4 @@ Run the tests alone with `make test`. `make model` fits the model at tt, ss_cold
 
 One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search, the longest serial run, took 227 s of CPU in the run of section 6, well under the 30 minutes that signoff allows one run.
 
-In the run of section 6, the agreement bench, whose 8 us transistor run from RF onset is the longest new run, took 7.9 to 9.4 minutes of wall time per corner with its fits, the model bench 50 to 78 s per corner and the controller's flow 64 s. The model's sweeps and the datasheet added about 6 minutes after the sign-off runs.
+In the run of section 6 the agreement bench, whose model and transistor runs now last 14 us from RF onset on the 120 pF of storage, and the three 8 us onset runs ended the sign-off runs, and the whole of `.ci/run` took 41.5 minutes on 8 cores and 209 CPU minutes, with `make reader` running on three of the cores beside it. A clean-clone run of 20fa223 without that load took 30.6 minutes and 176 CPU minutes. The model's sweeps and the datasheet add about 6 minutes after the sign-off runs.
