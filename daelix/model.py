@@ -37,7 +37,7 @@ HELD_DRIFT = 0.01           # share between the last two windows
 
 SWEEP_DBM = np.arange(-25, 11, 1.0)
 SWEEP_STEP = 6e-6           # s at each level
-SWEEP_ATTEMPTS = 8          # runs at one level before it counts as unsettled
+SWEEP_ATTEMPTS = 30         # runs at one level before it counts as unsettled
 SWEEP_HEADER = ("pav_dbm", "vraw_v", "vreg_v", "idc_ua", "dc_power_pct", "efficiency_pct")
 
 CARDS = "model_cards.spice"
@@ -207,6 +207,16 @@ def sweep_deck(setup, name, level, vraw, vreg):
     return model_deck(setup, name, level, SWEEP_STEP, ["v(vraw)", "v(vreg)", "i(vout)"], blocks=blocks, uic=False)
 
 
+def restart(time, wave):
+    """Start of the next run at a level: the tail's geometric limit where it
+    has one, since near the turn-on level the 120 pF storage settles over
+    hundreds of microseconds, else the last sample."""
+    try:
+        return max(extrapolate(time, wave, SETTLE_SPAN, max_correction=math.inf).final, 0.0)
+    except Unsettled:
+        return wave[-1]
+
+
 def sweep_level(setup, index, level, vraw, vreg):
     columns = {"vraw": "v(vraw)", "vreg": "v(vreg)", "idc": "i(vout)"}
     for attempt in range(SWEEP_ATTEMPTS):
@@ -217,7 +227,7 @@ def sweep_level(setup, index, level, vraw, vreg):
             return settled
         except Unsettled as error:
             reason = error
-        vraw, vreg = waves["vraw"][-1], waves["vreg"][-1]
+        vraw, vreg = restart(time, waves["vraw"]), restart(time, waves["vreg"])
     raise FitError(f"the model has not settled at {level:+.0f} dBm after {SWEEP_ATTEMPTS} runs: {reason}")
 
 

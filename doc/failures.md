@@ -179,4 +179,5 @@ Each note gives what failed, its cause and its fix.
 94. The regulator's planted capacitor fault, a hundred times the area of the 3 pF capacitor, kept the model's regulator fit from settling within 2000 us, so startup_rail printed no figure and the fault was not counted as caught (clean-clone CI run). It is now ten times the area of the 1.5 pF capacitor, and one model run at tt read 12 us on startup_rail, the run's length and a lower bound.
 95. The model's raw rail at tt had not settled within the agreement's 10 us on 120 pF (time constants of 1.69 and 0.69 us in the last 2 us), so the agreement rows printed no figure. Both the model and the transistor onset run 14 us now. One agreement run at tt read 0.001% on vraw, 3.8% on the held current and 1.09 us on the rail time.
 96. With the 1.5 pF capacitor the whole-circuit onset at ss_cold read vreg 1.277 V after release, since vraw rises to 1.89 V while vreg passes 1.14 V and the loop has less damping. Block runs of bias, regulator and reset driven by the onset's own raw rail gave, for 1.5, 1.7, 2 and 3 pF, a highest vreg of 1.290, 1.210, 1.190 and 1.190 V at ss_cold and a lowest vreg after 1.14 V of 1.141, 1.139, 1.086 and 0.908 V, and with 3 pF vreg never reached 1.14 V at tt and ff_hot. No capacitor meets both onset rows, so 1.5 pF stays for the startup and agreement rows and onset_vreg_high is open. A slew boost that lifts the amplifier's tail while vreg is far from its level is the next step.
+97. The model's power sweep stopped at ss_cold at -21 dBm, where vraw turns on, because eight runs of 6 us from the last sample never settled on the 120 pF storage, and thirty left a correction of 21.8 mV (one sweep run each). Each new run at a level now starts from the tail's geometric limit where it has one, rather than from the last sample, with at most thirty runs a level.
 
