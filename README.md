@@ -187,4 +187,4 @@ Run the tests alone with `make test`. `make model` fits the model at tt, ss_cold
 
 One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search, the longest serial run, took 227 s of CPU in the run of section 6, well under the 30 minutes that signoff allows one run.
 
-In the run of section 6 the agreement bench, whose model and transistor runs now last 14 us from RF onset on the 120 pF of storage, and the three 8 us onset runs ended the sign-off runs, and the whole of `.ci/run` took 41.5 minutes on 8 cores and 209 CPU minutes, with `make reader` running on three of the cores beside it. A clean-clone run of 20fa223 without that load took 30.6 minutes and 176 CPU minutes. The model's sweeps and the datasheet add about 6 minutes after the sign-off runs.
+In the run of section 6 the agreement bench, whose model and transistor runs now last 14 us from RF onset on the 120 pF of storage, and the three 8 us onset runs ended the sign-off runs, and the whole of `.ci/run` took 41.5 minutes on 8 cores and 209 CPU minutes, with `make reader` running on three of the cores beside it. A clean-clone run of 20fa223 without that load took 30.6 minutes and 176 CPU minutes. The last clean-clone run, of ec9b752, ended SIGNOFF OPEN on signoff/frontend.toml with every miss on signoff/pending and SIGNOFF PASS on the limiter and the multiplier, caught all four planted faults, wrote doc/datasheet.md and its plots, and took 37.6 minutes on 8 cores and 203 CPU minutes, with the model's sweeps and the datasheet included. The model's sweeps and the datasheet add about 6 minutes after the sign-off runs.
