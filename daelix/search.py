@@ -375,7 +375,7 @@ def calibrate(setup):
         (hold_a, vreg_a), (hold_b, vreg_b) = points[-2:]
         if vreg_b == vreg_a:
             break
-        hold = hold_b + (VREG_MIN - vreg_b) * (hold_b - hold_a) / (vreg_b - vreg_a)
+        hold = _interpolate((hold_a, vreg_a - VREG_MIN), (hold_b, vreg_b - VREG_MIN))
     hold, vreg = points[-1]
     if abs(vreg - VREG_MIN) > CALIBRATION_TOLERANCE:
         raise SearchError(f"no raw rail found that holds vreg at {VREG_MIN} V: {hold:.4f} V gave {vreg:.4f} V")
