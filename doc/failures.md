@@ -181,3 +181,7 @@ Each note gives what failed, its cause and its fix.
 96. With the 1.5 pF capacitor the whole-circuit onset at ss_cold read vreg 1.277 V after release, since vraw rises to 1.89 V while vreg passes 1.14 V and the loop has less damping. Block runs of bias, regulator and reset driven by the onset's own raw rail gave, for 1.5, 1.7, 2 and 3 pF, a highest vreg of 1.290, 1.210, 1.190 and 1.190 V at ss_cold and a lowest vreg after 1.14 V of 1.141, 1.139, 1.086 and 0.908 V, and with 3 pF vreg never reached 1.14 V at tt and ff_hot. No capacitor meets both onset rows, so 1.5 pF stays for the startup and agreement rows and onset_vreg_high is open. A slew boost that lifts the amplifier's tail while vreg is far from its level is the next step.
 97. The model's power sweep stopped at ss_cold at -21 dBm, where vraw turns on, because eight runs of 6 us from the last sample never settled on the 120 pF storage, and thirty left a correction of 21.8 mV (one sweep run each). Each new run at a level now starts from the tail's geometric limit where it has one, rather than from the last sample, with at most thirty runs a level.
 
+
+## Regulator loop opened at the pass gate
+
+98. regloop read the loop gain as H/(1-H) from the closed-loop response H of vfb to vref, which opens the amplifier loop but leaves the compensation loop closed, so it read 57 to 64 deg while the regulator rang on a load step. Opened at the pass device's gate, where every loop passes (two injections, vraw 1.3 and 1.95 V), the margin at 3 uA was 37.9 deg at tt, 31.3 deg at ss_cold and 42.8 deg at ff_hot, and 49.1 to 53.1 deg with no load (signoff sim regloop at each corner). The cause is the compensation loop from vreg through CC into the common-gate buffer. It crosses over near 0.85 MHz at 3 uA, CC against the buffer's 1/gm of about 250 nA puts a pole near 0.8 MHz, and the pass gate's capacitance integrates, so the loop nears 180 deg at its crossover. The amplifier loop stays well inside, since its own crossover sits near 0.12 MHz. Tried at 3 uA on regloop at the three corners: CX of 2 pF (45.0 deg worst), CC of 1 pF (43.8 deg) and a buffer of eight units instead of five (40.8 deg, and the buffer's bias mismatch reaches vfb through the pair). Fix: 220 kohm of res_high_po in series with CX, a zero near 0.7 MHz in the pass gate's impedance. The margin is then at least 60.0 deg at 3 uA and 60.2 deg with no load over the three corners, 57.2 deg at 3 sigma (ss_cold) and at least 56.3 deg at the seven crossings. Resistors of 150 and 350 kohm gave 56.6 and 48.6 deg at worst. A 0.3 uA step on the 3 uA load (one transient run at each corner and both raw-rail levels) dipped vreg by 3.6 to 4.7 mV with a ring of about 1 us before, and dips it by 2.0 to 2.8 mV with no ring now. On the block benches vreg_step_off, linefall_high and reset_while_low are met with the resistor, and vreg_step_on rose from 1.110 to 1.132 V at worst.
