@@ -628,6 +628,10 @@ def document(inputs, facts, sources, pav):
                 "transistors' both sit on the limiter's clamp, and the model's clamp is fitted to the same "
                 "extracted limiter, so its figure is small for that reason. The multiplier's own agreement is "
                 "the design row model_held_current below.\n")
+    text.append("regulator_stability opens the regulator's loop at the pass device's gate, which the amplifier "
+                "loop and the compensation loop both pass through, and reads the loop gain from a voltage and "
+                "a current injection there. Its figure is the worst of vraw at 1.3 V, the corner's vdd and "
+                "1.95 V, with 10 pF and the logic's leakage on vreg.\n")
     text.append("### 4.2 Rows of the design\n")
     text.append("The design adds the rows below on device stress, the limiter's clamp, the reset's edges, "
                 "load and power steps and the test interface.\n")
