@@ -63,7 +63,7 @@ T {holds Vsg near a 10 uA surge in dropout, off once vraw - vreg exceeds 0.2 V} 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -40 0 0 {name=CX model=cap_mim_m3_1 W=22.36 L=22.36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -70 0 0 {name=l33 sig_type=std_logic lab=lead}
 C {devices/lab_pin.sym} 1040 -10 0 0 {name=l34 sig_type=std_logic lab=vraw}
-T {1 pF behind RZ: the gate follows vraw below 0.7 MHz} 1100 -110 0 0 0.2 0.2 {}
+T {1 pF behind RZ: the gate follows vraw below 1 MHz} 1100 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -40 0 0 {name=CC model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -70 0 0 {name=l35 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 1460 -10 0 0 {name=l36 sig_type=std_logic lab=vreg}
@@ -334,11 +334,11 @@ C {devices/capa.sym} 620 2500 0 0 {name=cw_ks m=1 value=2f footprint=1206 device
 C {devices/lab_pin.sym} 620 2470 2 0 {name=lcw_ks_p lab=ks}
 C {devices/lab_pin.sym} 620 2530 2 0 {name=lcw_ks_m lab=vss}
 T {wire estimate} 650 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 1520 0 0 {name=RZ W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 1520 0 0 {name=RZ W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 1490 0 0 {name=l178 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2300 1550 0 0 {name=l179 sig_type=std_logic lab=lead}
 C {devices/lab_pin.sym} 2280 1520 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {220 kohm under CX: lead zero at 0.7 MHz against the buffer's pole} 2360 1450 0 0 0.2 0.2 {}
+T {150 kohm under CX: lead zero near 1 MHz against the buffer's pole} 2360 1450 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 2500 0 0 {name=cw_lead m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 2470 2 0 {name=lcw_lead_p lab=lead}
 C {devices/lab_pin.sym} 1040 2530 2 0 {name=lcw_lead_m lab=vss}
