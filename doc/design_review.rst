@@ -225,7 +225,7 @@ The reader's field of the air interface (EPC UHF Gen2) was put into whole-circui
 |      | near 1.0 V and holds vraw near 1.1 V for     |           | reader rows at tt                            | reader_vreg_low                  |
 |      | over a microsecond                           |           |                                              |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
-| 38   | Opened at the pass gate, the regulator had   | high      | 220 kohm under the 1 pF from vraw to the     | regulator_stability              |
+| 38   | Opened at the pass gate, the regulator had   | high      | 150 kohm under the 1 pF from vraw to the     | regulator_stability              |
 |      | 31 deg at ss_cold and 3 uA; regloop opened   |           | pass gate; regloop opens that gate           |                                  |
 |      | the amplifier loop alone                     |           |                                              |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+

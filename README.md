@@ -24,7 +24,7 @@ The leaf cells are xschem schematics in cells/, joined by hand-written SPICE in 
 | multiplier | rf vraw vss | two-stage Dickson of diode-connected nfet_03v3_nvt (7/0.9 um lower, 16/0.9 um upper), 1 pF cap_mim_m3_1 pumps, chosen by `make sizing`, drawn in layout/multiplier.tcl |
 | limiter | vraw vss | one pfet_01v8_lvt diode into a res_high_po pull-down, two bias-free inverters on vraw with a 3.2 pF MIM hold returned to vraw behind a 110 kohm zero, 0.8 pF from vraw to the sense node, and a 50/0.15 um nfet_01v8 shunt mirrored from the second inverter, drawn in layout/limiter.tcl |
 | bias | vraw ib_ota ib_por vss | beta-multiplier current reference with start-up |
-| regulator | vraw vreg vref ib vfb vtap vss | LVT-pair OTA, pfet_01v8 pass device, 1.5 pF compensation returned through a common-gate buffer into the pass gate, 1 pF behind 220 kohm from vraw to the pass gate, a dropout clamp, fixed res_high_po divider, a sink on vreg opened by a rising raw rail and starved by an LVT cascode while vreg is low |
+| regulator | vraw vreg vref ib vfb vtap vss | LVT-pair OTA, pfet_01v8 pass device, 1.5 pF compensation returned through a common-gate buffer into the pass gate, 1 pF behind 150 kohm from vraw to the pass gate, a dropout clamp, fixed res_high_po divider, a sink on vreg opened by a rising raw rail and starved by an LVT cascode while vreg is low |
 | por | vraw vreg vtap vref vref_ok ib por_h por_n vss | comparator whose hysteresis comes from a second input device switched in by its output |
 | testif | vraw vreg sel0 sel1 load_en por_h probe test_clk test_data vss | level shifters, transmission gates for vraw and vss, a two-stage buffer on vraw that reads vreg, a switched 3 uA load of a res_high_po in series with a triode nfet, pin pull-downs |
 | testmode | test_clk test_data por_n sel[1:0] load_en | SystemVerilog controller, 29 flip-flops |
