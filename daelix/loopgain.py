@@ -22,14 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+from daelix.fit import FitError, read_values_text
+from daelix.search import SPICEINIT
 
 LEVELS = (1.3, 1.95)                 # V, the tester's raw-rail range
 SWEEP = "dec 40 10 100meg"
@@ -88,7 +82,7 @@ def open_gate(netlist, cell, device, node):
     if len(words) < 6:
         raise LoopError(f"{device} has fewer than four terminals and a model: {lines[found[0]]}")
     gate = words[2]
-    if gate.lower() == node.lower() or any(word.lower() == node.lower() for word in words[1:5]):
+    if any(word.lower() == node.lower() for word in words[1:5]):
         raise LoopError(f"{device} already has a terminal on {node}")
     words[2] = node
     lines[found[0]] = " ".join(words)
@@ -136,8 +130,8 @@ def loop_gain(driver_v, gate_v, source_i):
     if np.any(gate_v == 0) or np.any(source_i == 1):
         raise LoopError("an injection run gives no signal at the gate")
 
-    # vinj's current runs from the gate into the driver, so the driver side
-    # takes -i and the gate side i - 1 of the injected ampere.
+    # vinj's current i runs from the gate into the driver, so of the injected
+    # ampere the driver side takes i and the gate side 1 - i.
     tv = -driver_v / gate_v
     ti = source_i / (1 - source_i)
     return (tv * ti - 1) / (tv + ti + 2)
@@ -228,14 +222,6 @@ def write_deck(folder, header, netlist, deck, levels, gate, driver):
     return path
 
 
-def read_value(log, name):
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", log, re.MULTILINE)
-    try:
-        return float(found[-1])
-    except (IndexError, ValueError):
-        raise LoopError(f"no figure {name} in the log") from None
-
-
 def level_margin(folder, index):
     frequency, (driver_v, gate_v, _) = read_ac(Path(folder) / f"level_{index}_voltage.txt", 3)
     other, (_, _, source_i) = read_ac(Path(folder) / f"level_{index}_current.txt", 3)
@@ -269,12 +255,13 @@ def measure(deck_path, cell, device, node, levels):
     if result.returncode != 0:
         raise LoopError(f"ngspice failed on {path} (exit {result.returncode}), see loop.log")
 
-    rows = []
-    for index, level in enumerate(levels):
-        margin = level_margin(folder, index)
-        rows.append((level, margin, read_value(result.stdout, f"level_{index}_vreg"),
-                     read_value(result.stdout, f"level_{index}_por_n")))
-    return rows
+    names = [f"level_{index}_{node}" for index in range(len(levels)) for node in ("vreg", "por_n")]
+    try:
+        values = read_values_text(result.stdout, names)
+    except FitError as error:
+        raise LoopError(f"loop.log: {error}") from None
+    return [(level, level_margin(folder, index), values[f"level_{index}_vreg"], values[f"level_{index}_por_n"])
+            for index, level in enumerate(levels)]
 
 
 def main(argv=None):
