@@ -56,7 +56,7 @@ The Verilog-A model in model/ has one module for each block (multiplier.va, limi
 
 daelix/fit.py takes every parameter from block runs that the model and agreement benches make at their own corner, on the netlists that the transistor rows use: the extracted multiplier driven at six amplitudes into three forced rails (Idc, and the first-harmonic admittance at the pad), the extracted limiter swept in voltage below its knee and in current above it, the regulator's operating points (regulated level, output resistance, dropout and quiescent current), a 1 us raw-rail ramp for its slew and settling time, and the reset's levels with vreg forced. The `model` bench then runs the model from RF onset at -6 dBm and 3 uA behind the bench antenna. The `agreement` bench runs the same onset on the model and on the whole circuit with the extracted core for 8 us, compares the settled raw rails, compares the multiplier's current into a held 1.2 V at -10 dBm on the model and on the extracted multiplier, and compares the onset times.
 
-In the clean-clone run of section 6, the model reaches vreg 1.14 V after 1.62 to 2.30 us and releases the reset after 1.14 to 1.44 us over the three corners (startup_rail and startup_release, 10 us allowed). Its settled raw rail agrees with the transistors' within 0.002% (model_agreement), because at -6 dBm the rail sits on the limiter, whose clamp both share. The multiplier's current into the held 1.2 V agrees within 2.0 to 3.8%. The model runs ahead of the transistors by 0.37 to 0.82 us to the rail and 0.60 to 1.45 us to release, because it leaves out the current that the regulator's sink and slew boosts draw from vraw during start-up, and the project's own rows hold that difference to 2 us. Into a held 1.6 V at +10 dBm the model's multiplier delivers 18% more than the extracted multiplier at tt (failure notes), so the model's efficiency above about -6 dBm is optimistic.
+In the clean-clone run of 7c0f5e2, on the regulator before its lead resistor, the model reaches vreg 1.14 V after 1.62 to 2.30 us and releases the reset after 1.14 to 1.44 us over the three corners (startup_rail and startup_release, 10 us allowed). Its settled raw rail agrees with the transistors' within 0.002% (model_agreement), because at -6 dBm the rail sits on the limiter, whose clamp both share. The multiplier's current into the held 1.2 V agrees within 2.0 to 3.8%. The model runs ahead of the transistors by 0.37 to 0.82 us to the rail and 0.60 to 1.45 us to release, because it leaves out the current that the regulator's sink and slew boosts draw from vraw during start-up, and the project's own rows hold that difference to 2 us. Into a held 1.6 V at +10 dBm the model's multiplier delivers 18% more than the extracted multiplier at tt (failure notes), so the model's efficiency above about -6 dBm is optimistic.
 
 `make model` fits each corner and sweeps the available power from -25 to +10 dBm on the model, into build/model/sweep_CORNER.csv, which the datasheet plots.
 
@@ -68,7 +68,7 @@ The controller runs from vreg, 1.14 to 1.26 V, below the 1.28 V of sky130_fd_sc_
 
 ## 6. Results
 
-The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 7c0f5e2, which took 41.5 minutes on 8 cores and 209 CPU minutes while `make reader` ran beside it on three cores. That run ended SIGNOFF FAIL, since reset_while_low and onset_vreg_high had not yet been entered in signoff/pending, and it stopped before signoff/limiter.toml and signoff/multiplier.toml. Every later commit changes only documents, the pending list and the ride-through table, so the circuit is the one that the table judges. The limiter's own configuration ended SIGNOFF PASS on its redrawn layout (one `signoff run signoff/limiter.toml` on the branch that redrew it), and the multiplier has not changed since its last SIGNOFF PASS. The table was written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures, and the two rows marked fail stand there now. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a regulator compensation capacitor ten times too large, which the model's fit turns into 12 us on startup_rail, and a missing contact in the limiter's layout), and the first three were caught in that run. The fourth was caught in the limiter's own run.
+The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit ea4d7ed, which took 82 minutes on 8 cores and 473 CPU minutes while one reader run shared the machine for its first 20 minutes. That run ended SIGNOFF FAIL, because the agreement bench at ss_cold had not finished after its 50 minutes, so model_agreement, model_held_current, model_rail_time and model_release_time printed no figure there, and the later commits enter those four rows in signoff/pending. It stopped before signoff/limiter.toml and signoff/multiplier.toml, whose blocks have not changed since their last SIGNOFF PASS, and every later commit changes only documents and the pending list. The table was written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures, and rows marked error printed no figure at some corner. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a regulator compensation capacitor ten times too large, which the model's fit turns into 12 us on startup_rail, and a missing contact in the limiter's layout), and the first three were caught in that run. The fourth was caught in the limiter's own last run.
 
 | Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,19 +79,19 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | efficiency (%) | 20.23 |  |  | at least 3 | extracted core | 574% | pass |
 | sensitivity (dBm) | -17.72 |  |  | at most -10 | extracted core | 77% | not judged (stretch) |
 | por_release (V) | 1.056 | 1.058 | 1.045 | 1 to 1.1 | schematic | 42% | pass |
-| por_hysteresis (mV) | 73.60 | 67.56 | 76.19 | at least 40 | schematic | 69% | pass |
-| por_release_mismatch (V), 3 sigma of 30 | 1.085 |  |  | 1 to 1.1 | schematic | 15% | pass |
-| por_hysteresis_mismatch (mV), 3 sigma of 30 | 65.77 |  |  | at least 40 | schematic | 64% | pass |
+| por_hysteresis (mV) | 73.59 | 67.72 | 76.29 | at least 40 | schematic | 69% | pass |
+| por_release_mismatch (V), 3 sigma of 30 | 1.090 |  |  | 1 to 1.1 | schematic | 10% | pass |
+| por_hysteresis_mismatch (mV), 3 sigma of 30 | 66.63 |  |  | at least 40 | schematic | 67% | pass |
 | quiescent (uA) | 1.472 |  |  | at most 1.5 | schematic | 2% | pass |
 | vreg_mismatch (V), 3 sigma of 30 | 1.159 |  |  | 1.14 to 1.26 | schematic | 15% | pass |
-| regulator_stability (deg) | 57.93 | 64.38 | 56.82 | at least 45 | schematic | 26% | pass |
+| regulator_stability (deg) | 57.40 | 58.81 | 56.62 | at least 45 | schematic | 26% | pass |
 | limiter_stability (deg) | 60.04 | 53.79 | 52.56 | at least 45 | extracted | 17% | pass |
 | startup_regulator (V) | 1.197 | 1.194 | 1.188 | 1.14 to 1.26 | schematic | 40% | pass |
 | startup_reset (V) | 1.197 | 1.194 | 1.188 | at least 1 | schematic | 19% | pass |
 | probe_accuracy (mV) | 1.479 | 2.104 | 1.183 | at most 15 | extracted core | 86% | pass |
-| model_agreement (%) | 0.0010 | 0.0006 | 0.0105 | at most 5 | model against extracted core | 100% | pass |
-| startup_rail (us) | 5.051 | 3.726 | 5.007 | at most 10 | model | 49% | pass |
-| startup_release (us) | 3.425 | 3.479 | 4.198 | at most 10 | model | 58% | pass |
+| model_agreement | | | | at most 5 | | | error |
+| startup_rail (us) | 5.098 | 3.726 | 5.045 | at most 10 | model | 49% | pass |
+| startup_release (us) | 3.427 | 3.479 | 4.194 | at most 10 | model | 58% | pass |
 | logic_bench | 0 |  |  | at most 0 | RTL | n/a | pass |
 | logic_reset | 0 |  |  | at most 0 | RTL | n/a | pass |
 | logic_setup_slack (ns) | 690.3 |  |  | at least 0 | routed layout | n/a | pass |
@@ -105,47 +105,47 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | clamp_high_mismatch (V), 3 sigma of 30 | 1.623 |  |  | at most 1.85 | extracted | 12% | pass |
 | limiter_tester_current (mA) | 13.47 | 12.26 | 14.70 | at most 20 | extracted | 27% | pass |
 | limstep_peak (V) | 1.859 | 2.057 | 1.628 | at most 1.95 | extracted | -5% | open |
-| por_reassertion (V) | 0.9820 | 0.9904 | 0.9691 | at least 0.9 | schematic | 8% | pass |
-| reset_while_low (V) | 0.9990 | 0.0034 | 0.9999 | at most 0.1 | schematic | -900% | fail |
-| reset_reference_late (V) | 0.0038 | 0.0039 | 0.0030 | at most 0.1 | schematic | 96% | pass |
+| por_reassertion (V) | 0.9820 | 0.9903 | 0.9691 | at least 0.9 | schematic | 8% | pass |
+| reset_while_low (V) | 0.0040 | 0.0035 | 0.0028 | at most 0.1 | schematic | 96% | pass |
+| reset_reference_late (V) | 0.0038 | 0.0039 | 0.0032 | at most 0.1 | schematic | 96% | pass |
 | vreg_overshoot (V) | 1.199 | 1.201 | 1.197 | at most 1.26 | schematic | 5% | pass |
 | test_load_on (uA) | 3.023 | 2.991 | 2.994 | 2.85 to 3.15 | extracted core | 42% | pass |
 | test_load_mismatch (uA), 3 sigma of 30 | 3.028 |  |  | 2.85 to 3.15 | schematic | 41% | pass |
-| test_load_off (nA) | 0.0001 | 0.0000 | 0.7437 | at most 10 | extracted core | 93% | pass |
-| probe_vreg_low (V) | 1.184 | 1.186 | 1.179 | at least 1.14 | extracted core | 3% | pass |
-| probe_vreg_high (V) | 1.197 | 1.199 | 1.194 | at most 1.26 | extracted core | 5% | pass |
-| probe_vreg_err (mV) | 1.884 | 3.800 | 2.294 | at most 15 | extracted core | 75% | pass |
-| probe_reset (V) | 1.184 | 1.186 | 1.179 | at least 1 | extracted core | 18% | pass |
+| test_load_off (nA) | 0.0001 | 0.0000 | 0.7442 | at most 10 | extracted core | 93% | pass |
+| probe_vreg_low (V) | 1.185 | 1.187 | 1.181 | at least 1.14 | extracted core | 4% | pass |
+| probe_vreg_high (V) | 1.195 | 1.197 | 1.192 | at most 1.26 | extracted core | 5% | pass |
+| probe_vreg_err (mV) | 1.476 | 3.786 | 2.013 | at most 15 | extracted core | 75% | pass |
+| probe_reset (V) | 1.185 | 1.187 | 1.181 | at least 1 | extracted core | 18% | pass |
 | probe_stability (deg) | 56.60 | 68.57 | 53.33 | at least 45 | schematic | 19% | pass |
-| brownout_reset (V) | 0.0000 | 0.0024 | 0.0004 | at most 0.1 | schematic | 98% | pass |
+| brownout_reset (V) | 0.0000 | 0.0002 | 0.0004 | at most 0.1 | schematic | 100% | pass |
 | brownout_release (V) | 1.175 | 1.180 | 1.172 | at least 1 | schematic | 17% | pass |
 | brownout_vreg (V) | 1.175 | 1.180 | 1.172 | 1.14 to 1.26 | schematic | 27% | pass |
-| vraw_step_limit (V) | 1.747 | 1.900 | 0.7588 | at most 1.95 | extracted core | 3% | pass |
-| step_device_stress (V) | 2.971 | 3.080 | 2.148 | at most 3.6 | extracted core | 14% | pass |
-| reader_vraw (V) | 1.638 | 1.884 | 1.405 | at most 1.95 | extracted core | 3% | pass |
-| reader_device_stress (V) | 2.837 | 3.063 | 2.587 | at most 3.6 | extracted core | 15% | pass |
-| reader_vreg_low (V) | 1.138 | 1.162 | 0.7248 | at least 1.14 | extracted core | -36% | open |
-| reader_vreg_high (V) | 1.263 | 1.236 | 1.267 | at most 1.26 | extracted core | -1% | open |
-| reader_reset | 1.0000 | 1.0000 | -0.0000 | at least 0.5 | extracted core | -100% | open |
-| linestep_high (V) | 1.214 | 1.237 | 1.216 | at most 1.26 | schematic | 2% | pass |
+| vraw_step_limit (V) | 1.746 | 1.900 | 0.7588 | at most 1.95 | extracted core | 3% | pass |
+| step_device_stress (V) | 2.971 | 3.081 | 2.148 | at most 3.6 | extracted core | 14% | pass |
+| reader_vraw (V) | 1.638 | 1.883 | 1.406 | at most 1.95 | extracted core | 3% | pass |
+| reader_device_stress (V) | 2.837 | 3.063 | 2.586 | at most 3.6 | extracted core | 15% | pass |
+| reader_vreg_low (V) | 1.144 | 1.167 | 0.7243 | at least 1.14 | extracted core | -36% | open |
+| reader_vreg_high (V) | 1.247 | 1.227 | 1.224 | at most 1.26 | extracted core | 1% | pass |
+| reader_reset | 0.9999 | 1.0000 | -0.0000 | at least 0.5 | extracted core | -100% | open |
+| linestep_high (V) | 1.214 | 1.233 | 1.216 | at most 1.26 | schematic | 2% | pass |
 | linestep_low (V) | 1.141 | 1.141 | 1.141 | at least 1.14 | schematic | 0% | pass |
-| linefall_low (V) | 1.145 | 1.114 | 1.154 | at least 1.14 | schematic | -2% | open |
-| linefall_high (V) | 1.275 | 1.268 | 1.246 | at most 1.26 | schematic | -1% | open |
-| linefall_reset | 0.9991 | 0.9990 | 0.9991 | at least 0.5 | schematic | 100% | pass |
-| vreg_light_load (V) | 1.222 | 1.212 | 1.230 | at most 1.26 | schematic | 2% | pass |
-| vreg_step_on (V) | 1.110 | 1.110 | 1.112 | at least 1.14 | schematic | -3% | open |
-| vreg_step_off (V) | 1.261 | 1.262 | 1.253 | at most 1.26 | schematic | -0% | open |
-| reset_through_step (V) | 1.110 | 1.110 | 1.112 | at least 1 | schematic | 11% | pass |
-| regulator_stability_mismatch (deg), 3 sigma of 30 |  | 49.07 | 51.80 | at least 45 | schematic | 9% | pass |
+| linefall_low (V) | 1.145 | 1.112 | 1.154 | at least 1.14 | schematic | -2% | open |
+| linefall_high (V) | 1.252 | 1.247 | 1.231 | at most 1.26 | schematic | 1% | pass |
+| linefall_reset | 0.9989 | 0.9981 | 0.9990 | at least 0.5 | schematic | 100% | pass |
+| vreg_light_load (V) | 1.223 | 1.213 | 1.230 | at most 1.26 | schematic | 2% | pass |
+| vreg_step_on (V) | 1.127 | 1.132 | 1.127 | at least 1.14 | schematic | -1% | open |
+| vreg_step_off (V) | 1.248 | 1.249 | 1.243 | at most 1.26 | schematic | 1% | pass |
+| reset_through_step (V) | 1.127 | 1.132 | 1.127 | at least 1 | schematic | 13% | pass |
+| regulator_stability_mismatch (deg), 3 sigma of 30 |  | 52.78 | 53.66 | at least 45 | schematic | 17% | pass |
 | vreg_mismatch_corners (V), 3 sigma of 30 |  | 1.165 | 1.151 | 1.14 to 1.26 | schematic | 9% | pass |
-| onset_vreg_high (V) | 1.213 | 1.277 | 1.195 | at most 1.26 | extracted core | -1% | fail |
+| onset_vreg_high (V) | 1.209 | 1.238 | 1.197 | at most 1.26 | extracted core | 2% | pass |
 | onset_vreg_low (V) | 1.140 | 1.140 | 1.140 | at least 1.14 | extracted core | 0% | pass |
-| model_held_current (%) | 3.843 | 3.303 | 2.013 | at most 5 | model against extracted core | 23% | pass |
-| model_rail_time (us) | 1.086 | 0.1725 | 0.6319 | at most 2 | model against extracted core | 46% | pass |
-| model_release_time (us) | 0.2298 | 0.1128 | 1.002 | at most 2 | model against extracted core | 50% | pass |
-| return_loss (dB) | 49.15 |  |  | at least 10 | extracted core | 392% | not judged (stretch) |
+| model_held_current | | | | at most 5 | | | error |
+| model_rail_time | | | | at most 2 | | | error |
+| model_release_time | | | | at most 2 | | | error |
+| return_loss (dB) | 49.16 |  |  | at least 10 | extracted core | 392% | not judged (stretch) |
 
-The efficiency bench of that run set the raw-rail hold at 1.1822 V by secant steps, found the threshold at -17.82 dBm available in two trials and confirmed -17.72 dBm, where the extracted core showed 49.2 dB of return loss against the bench antenna, and it took 282 s of CPU. onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound. The datasheet was not written in that run, because `make check` failed before it.
+The efficiency bench of that run set the raw-rail hold at 1.1822 V by secant steps, found the threshold at -17.82 dBm available in two trials and confirmed -17.72 dBm, where the extracted core showed 49.2 dB of return loss against the bench antenna, and it took 901 s of CPU. regulator_stability is read with the loop opened at the pass device's gate, at vraw 1.3 V, the corner's vdd and 1.95 V. onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound. The datasheet was not written in that run, because `make check` failed before it.
 
 The drawn blocks' own configurations gave the following rows on their extracted netlists in the clean-clone run of f75f6e6. The limiter has been redrawn since, and the figures of its later run are not copied here.
 
@@ -161,9 +161,9 @@ The drawn blocks' own configurations gave the following rows on their extracted 
 
 ### 6.1 Reader's field
 
-A reader talks by dropping its carrier, so the front end carries a storage cell of about 100 pF (cells/storage.sch, MIM on met3 and met4 stacked) beside the die's 20 pF, and the model fits that cell at each corner. The reader bench puts one 100% low of 2 us with 20 ns edges into a settled tag with 3 uA on vreg, at -6 and +10 dBm. The linefall, brownout, probeloop and drain benches are block benches beside it. The regulator is compensated through a common-gate current buffer with 1 pF from vraw to the pass gate, so that the pass gate follows vraw in both directions, and the limiter's holding capacitor returns to vraw, so that its shunt stays off below the knee from RF onset.
+A reader talks by dropping its carrier, so the front end carries a storage cell of about 100 pF (cells/storage.sch, MIM on met3 and met4 stacked) beside the die's 20 pF, and the model fits that cell at each corner. The reader bench puts one 100% low of 2 us with 20 ns edges into a settled tag with 3 uA on vreg, at -6 and +10 dBm. The linefall, brownout, probeloop and drain benches are block benches beside it. The regulator is compensated through a common-gate current buffer with 1 pF behind 150 kohm from vraw to the pass gate, so that the pass gate follows vraw in both directions, and the resistor's zero keeps the loop's phase margin with every loop opened at the pass gate. The limiter's holding capacitor returns to vraw, so that its shunt stays off below the knee from RF onset.
 
-In the run of section 6 the reader rows are met at ss_cold at both levels and at tt at -6 dBm. At tt and +10 dBm vreg reads 1.138 to 1.263 V, a few millivolts outside its window. At ff_hot the rail itself falls through the low and the reset asserts at +10 dBm. The drain bench with the carrier off and 3 uA on vreg read 6.0 uA (tt), 4.3 uA (ss_cold) and 13.5 uA (ff_hot) from vraw at 1.20 V on an earlier circuit, and at ff_hot 8.3 uA of it is the multiplier's native devices leaking back, which the storage alone cannot carry through a 2 us low within the hot corner's 0.11 V of headroom. The compensation capacitor of 1.5 pF lets vreg climb from RF onset within the startup and agreement rows, but it leaves less damping for the load step, the 5 mA linefall return, the ss_cold onset and the 1 us raw-rail ramp, which stand open in signoff/pending with the attempts in doc/failures.md.
+In the run of section 6 the reader rows are met at tt and ss_cold at both levels, and vreg stays at or below 1.247 V after the return at every corner. At ff_hot the rail itself falls through the low and the reset asserts at +10 dBm. The drain bench with the carrier off and 3 uA on vreg read 6.0 uA (tt), 4.3 uA (ss_cold) and 13.5 uA (ff_hot) from vraw at 1.20 V on an earlier circuit, and at ff_hot 8.3 uA of it is the multiplier's native devices leaking back, which the storage alone cannot carry through a 2 us low within the hot corner's 0.11 V of headroom. The compensation capacitor of 1.5 pF lets vreg climb from RF onset within the startup and agreement rows. With the lead resistor the 5 mA linefall return, the step off, the ss_cold onset and the 1 us raw-rail ramp keep vreg in its window, while the 3 uA step on and the 45 uA linefall return at ss_cold dip vreg a little below 1.14 V and stand open in signoff/pending with the attempts in doc/failures.md.
 
 The ride-through table of `make reader` (90% lows of 3.3 and 13.1 us at +10 dBm) is doc/ridethrough.csv, made on d9920ad, whose circuit is that of section 6. The 3.3 us low rides through at tt and ss_cold and resets the tag at ff_hot. The three 13.1 us runs did not finish within the reader bench's 20 minutes, on a machine that ran the clean-clone CI beside them, and print no figure.
 
@@ -185,6 +185,6 @@ Run the tests alone with `make test`. `make model` fits the model at tt, ss_cold
 
 ## 9. Whole-circuit run time
 
-One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search, the longest serial run, took 227 s of CPU in the run of section 6, well under the 30 minutes that signoff allows one run.
+One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search took 901 s of CPU in the run of section 6.
 
-In the run of section 6 the agreement bench, whose model and transistor runs now last 14 us from RF onset on the 120 pF of storage, and the three 8 us onset runs ended the sign-off runs, and the whole of `.ci/run` took 41.5 minutes on 8 cores and 209 CPU minutes, with `make reader` running on three of the cores beside it. A clean-clone run of 20fa223 without that load took 30.6 minutes and 176 CPU minutes. The last clean-clone run, of ec9b752, ended SIGNOFF OPEN on signoff/frontend.toml with every miss on signoff/pending and SIGNOFF PASS on the limiter and the multiplier, caught all four planted faults, wrote doc/datasheet.md and its plots, and took 37.6 minutes on 8 cores and 203 CPU minutes, with the model's sweeps and the datasheet included. The model's sweeps and the datasheet add about 6 minutes after the sign-off runs.
+In the run of section 6 the agreement bench, whose model and transistor runs last 14 us from RF onset on the 120 pF of storage, had not finished at ss_cold after 50 minutes, and the three 8 us onset runs ended the sign-off runs. That run took 82 minutes on 8 cores and 473 CPU minutes, well past the 30 minutes that CI aims at. One onset run at ss_cold alone took 1048 to 1178 CPU seconds on this machine, with or without the regulator's lead resistor, so frontend.toml doubles every time-out (patience 2). Earlier clean-clone runs, of ec9b752 (37.6 minutes, 203 CPU minutes, SIGNOFF OPEN on signoff/frontend.toml and SIGNOFF PASS on the limiter and the multiplier, all four planted faults caught) and of 20fa223 (30.6 minutes), finished the agreement within its 25 minutes. The model's sweeps and the datasheet add about 6 minutes after the sign-off runs.
