@@ -145,7 +145,7 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | model_release_time | | | | at most 2 | | | error |
 | return_loss (dB) | 49.16 |  |  | at least 10 | extracted core | 392% | not judged (stretch) |
 
-The efficiency bench of that run set the raw-rail hold at 1.1822 V by secant steps, found the threshold at -17.82 dBm available in two trials and confirmed -17.72 dBm, where the extracted core showed 49.2 dB of return loss against the bench antenna, and it took 901 s of CPU. regulator_stability is read with the loop opened at the pass device's gate, at vraw 1.3 V, the corner's vdd and 1.95 V. onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound. The datasheet was not written in that run, because `make check` failed before it.
+The efficiency bench of that run set the raw-rail hold at 1.1822 V by secant steps, found the threshold at -17.82 dBm available in two trials and confirmed -17.72 dBm, where the extracted core showed 49.2 dB of return loss against the bench antenna, and it took 901 s of CPU. regulator_stability is read with the loop opened at the pass device's gate, at vraw 1.3 V, the corner's vdd and 1.95 V. onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound. The datasheet was not written in that run, because `make check` failed before it. doc/datasheet.md and its plots were then written by `python3 -m daelix.datasheet` from that run's report, with the model's sweeps made by `make model` in the same clone after it and the pending list of the later commits.
 
 The drawn blocks' own configurations gave the following rows on their extracted netlists in the clean-clone run of f75f6e6. The limiter has been redrawn since, and the figures of its later run are not copied here.
 
