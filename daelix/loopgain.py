@@ -14,7 +14,6 @@ with both sides of the break loaded and every loop through the device open.
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -23,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from daelix.fit import FitError, read_values_text
-from daelix.search import SPICEINIT
+from daelix.search import SPICEINIT, resolve_includes
 
 LEVELS = (1.3, 1.95)                 # V, the tester's raw-rail range
 SWEEP = "dec 40 10 100meg"
@@ -107,12 +106,6 @@ def injection_nodes(deck):
     if nodes["iinj"] != ("0", gate):
         raise LoopError(f"iinj must drive from 0 into {gate}")
     return gate, driver
-
-
-def resolve_includes(deck, folder):
-    """Relative .include paths made absolute from the deck's folder."""
-    return re.sub(r"^(\.include\s+)(?![/$])(\S+)", lambda found: found[1] + str(Path(folder) / found[2]),
-                  deck, flags=re.MULTILINE | re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------

@@ -236,13 +236,18 @@ set ngbehavior=hsa
 """
 
 
+def resolve_includes(text, folder):
+    """Relative .include paths made absolute from folder."""
+    return re.sub(r"^(\.include\s+)(?![/$])(\S+)", lambda found: found[1] + str(Path(folder) / found[2]),
+                  text, flags=re.MULTILINE | re.IGNORECASE)
+
+
 def controller_copy(folder):
     """Controller netlist with the paths that ngspice can't expand resolved."""
     text = (ROOT / "benches" / "logic.spice").read_text()
     text = text.replace("$ROOT", str(ROOT))
     text = os.path.expandvars(text)
-    text = re.sub(r"^(\.include\s+)(?![/$])(\S+)", lambda found: found[1] + str(ROOT / "benches" / found[2]),
-                  text, flags=re.MULTILINE)
+    text = resolve_includes(text, ROOT / "benches")
     if "$" in re.sub(r"\$ .*", "", text):
         raise SearchError("benches/logic.spice names an unset variable")
     path = folder / "logic.spice"
