@@ -68,7 +68,7 @@ The controller runs from vreg, 1.14 to 1.26 V, below the 1.28 V of sky130_fd_sc_
 
 ## 6. Results
 
-The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit ea4d7ed, which took 82 minutes on 8 cores and 473 CPU minutes while one reader run shared the machine for its first 20 minutes. That run ended SIGNOFF FAIL, because the agreement bench at ss_cold had not finished after its 50 minutes, so model_agreement, model_held_current, model_rail_time and model_release_time printed no figure there, and the later commits enter those four rows in signoff/pending. It stopped before signoff/limiter.toml and signoff/multiplier.toml, whose blocks have not changed since their last SIGNOFF PASS, and every later commit changes only documents and the pending list. The table was written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures, and rows marked error printed no figure at some corner. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a regulator compensation capacitor ten times too large, which the model's fit turns into 12 us on startup_rail, and a missing contact in the limiter's layout), and the first three were caught in that run. The fourth was caught in the limiter's own last run.
+The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit ea4d7ed, which took 82 minutes on 8 cores and 473 CPU minutes while one reader run shared the machine for its first 20 minutes. That run ended SIGNOFF FAIL, because the agreement bench at ss_cold had not finished after its 50 minutes, so model_agreement, model_held_current, model_rail_time and model_release_time printed no figure there, and the later commits enter those four rows in signoff/pending. It stopped before signoff/limiter.toml and signoff/multiplier.toml, which ended SIGNOFF PASS in one `signoff run` each on a checkout of a838293 (the limiter's planted fault caught). Every later commit changes only documents, the pending list and the loop-gain bench's include helper. The table was written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures, and rows marked error printed no figure at some corner. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a regulator compensation capacitor ten times too large, which the model's fit turns into 12 us on startup_rail, and a missing contact in the limiter's layout), and the first three were caught in that run. The fourth was caught in the limiter's own last run.
 
 | Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
