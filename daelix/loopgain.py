@@ -248,7 +248,7 @@ def measure(deck_path, cell, device, node, levels):
     if result.returncode != 0:
         raise LoopError(f"ngspice failed on {path} (exit {result.returncode}), see loop.log")
 
-    names = [f"level_{index}_{node}" for index in range(len(levels)) for node in ("vreg", "por_n")]
+    names = [f"level_{index}_{net}" for index in range(len(levels)) for net in ("vreg", "por_n")]
     try:
         values = read_values_text(result.stdout, names)
     except FitError as error:
