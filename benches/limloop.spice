@@ -41,13 +41,16 @@ let fcross_mhz = fcross / 1e6
 echo "pm_deg = $&pm_deg"
 echo "fcross_mhz = $&fcross_mhz"
 
-* clamp voltage against current
-dc iin 0 2m 0.5u
+* clamp voltage at 1 uA and at 1 mA, each from a sweep up from zero whose
+* grid holds the point, so the operating points follow one another; each
+* figure is printed before the next sweep makes a new current plot
+dc iin 0 2u 0.05u
 meas dc v1u find v(vraw) at = 1u
-meas dc v1m find v(vraw) at = 1m
 let vclamp_1u = v1u
-let vclamp_1m = v1m
 echo "vclamp_1u = $&vclamp_1u"
+dc iin 0 1.2m 5u
+meas dc v1m find v(vraw) at = 1m
+let vclamp_1m = v1m
 echo "vclamp_1m = $&vclamp_1m"
 
 * leakage and tester current at the forced rail
