@@ -26,8 +26,11 @@ ILOAD = 3e-6                # A
 VRAIL = 1.14                # V, regulated rail reached
 VRELEASE = 0.6              # V on por_n, as in the onset deck
 ONSET_STOP = 12e-6          # s of the model from RF onset
-AGREEMENT_STOP = 14e-6      # s of the transistors from RF onset
+AGREEMENT_STOP = 14e-6      # s of the model from RF onset, settled on the clamp
+EDGES_STOP = 10e-6          # s of the transistors at most, the startup rows' bound
+SETTLED_STOP = 4e-6         # s of the transistors from near the operating point
 SETTLE_SPAN = 2e-6          # s, tail that the settled rail is taken from
+IPRE = 45e-6                # A, about the pumps' current at -6 dBm, as in the rf deck
 
 HELD_DBM = -10.0
 HELD_RAIL = 1.2             # V
@@ -81,10 +84,10 @@ def model_deck(setup, name, pav_dbm, stop, vectors, blocks=None, uic=True):
     return "\n".join(lines + control(vectors, analysis, name))
 
 
-def transistor_deck(setup, name, stop):
-    """Whole circuit from RF onset at -6 dBm, the onset deck run longer."""
+def transistor_lines(setup, name, vok):
+    """Whole circuit behind the antenna at -6 dBm, as in the onset and rf decks."""
     logic = controller_copy(setup.folder)
-    lines = [
+    return [
         f"* transistors {name}",
         f".include {setup.header}",
         f".include {setup.netlist}",
@@ -98,15 +101,43 @@ def transistor_deck(setup, name, stop):
         "xant    rf  0  antenna",
         "xdut    rf  0  vraw  vreg  vref_die  vref_ok  por_n  test_clk  test_data  probe  sel0  sel1  load_en  frontend",
         "xlogic  vreg  0  por_n  test_clk  test_data  sel0  sel1  load_en  logic",
-        "vok     ok_src  0  1.2",
+        f"vok     ok_src  0  {vok}",
         "rok     ok_src  vref_ok  10k",
         "rclk    test_clk   0  50",
         "rdata   test_data  0  50",
         "rprobe  probe  0  1meg",
         "cprobe  probe  0  10p",
     ] + die_lines(setup.vref)
+
+
+def transistor_deck(setup, name, stop=EDGES_STOP):
+    """Whole circuit from RF onset at -6 dBm, as the onset deck, until both
+    edges have passed. por_n sits at or below vreg, so once it is above the
+    rail level vreg has reached it and the reset has been released."""
+    lines = transistor_lines(setup, name, "1.2")
+    vectors = ["v(vraw)", "v(vreg)", "v(por_n)"]
+    return "\n".join(lines + [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(vectors),
+        f"stop when v(por_n) gt {VRAIL}",
+        f"tran 1p {stop:.6g} 0 {MAX_STEP} uic",
+        f"wrdata {name}.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def settled_deck(setup, name, stop=SETTLED_STOP):
+    """Whole circuit at -6 dBm started near its operating point, as the rf
+    deck: a current about that of the pumps holds vraw on the limiter in the
+    operating point and fades as the antenna rings up, and the reset is held
+    by vref_ok for the first 0.2 us."""
+    lines = transistor_lines(setup, name, "pwl(0 0 200n 0 210n 1.2)")
+    lines.append(f"ipre    0  vraw  pwl(0 {IPRE} 20n 0)")
     return "\n".join(lines + control(["v(vraw)", "v(vreg)", "v(por_n)"],
-                                     f"tran 1p {stop:.6g} 0 {MAX_STEP} uic", name))
+                                     f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}", name))
 
 
 def held_deck(setup, name, model):
@@ -163,11 +194,19 @@ def run_model_onset(setup, stop=ONSET_STOP, settle=True, bounded=False, report=N
     return onset_figures(time, waves, settle, bounded, report)
 
 
-def run_transistor_onset(setup, stop=AGREEMENT_STOP):
+def run_transistor_onset(setup):
+    """Onset times of the transistors, and their settled raw rail from the
+    run started near the operating point."""
     columns = {"vraw": "v(vraw)", "vreg": "v(vreg)", "por_n": "v(por_n)"}
-    time, waves = run(setup.folder, "transistor_onset", transistor_deck(setup, "transistor_onset", stop),
-                      columns, stop=stop)
-    return onset_figures(time, waves)
+    time, waves = run(setup.folder, "transistor_onset", transistor_deck(setup, "transistor_onset"), columns)
+    edges = onset_figures(time, waves, settle=False)
+    time, waves = run(setup.folder, "transistor_settled", settled_deck(setup, "transistor_settled"), columns,
+                      stop=SETTLED_STOP)
+    try:
+        vraw = extrapolate(time, waves["vraw"], SETTLE_SPAN).final
+    except Unsettled as error:
+        raise FitError(f"vraw has not settled: {error}") from None
+    return Onset(edges.t_rail, edges.t_por, vraw)
 
 
 def held_current(setup, model):
