@@ -44,7 +44,9 @@ iload   vreg  0  {iload}
 * ------------------------------------------------------------------------------
 
 * Every node starts at 0 V (uic), so the antenna's sine steps on at t = 0 into
-* empty pumps and storage, and por_n starts low with the reset asserted.
+* empty pumps and storage, and por_n starts low with the reset asserted. The
+* run lasts until the raw rail has settled on the clamp, so that its peak is
+* read at the clamp.
 
 .control
 set num_threads = 1
@@ -53,13 +55,26 @@ save v(rf) v(vraw) v(xdut.xmult.a1) v(xdut.xmult.v1) v(xdut.xmult.a2)
 * A first step of 27.3 ps from all-zero nodes stalls at ff_hot (timestep too
 * small at the reset comparator's node q1), so the print step, which ngspice
 * also takes as its first step, is 1 ps.
-tran 1p 2u 0 27.3p uic
+tran 1p 8u 0 27.3p uic
 
 * A run that stops short prints no figure.
 let tend = 0
 let tend = vecmax(time)
-if tend < 1.999u
+if tend < 7.999u
   echo "overdrive: transient stopped at $&tend s"
+  quit 1
+end
+
+* The raw rail must have settled on the clamp, as a rail fed at +10 dBm ends:
+* on the 120 pF of storage it nears the clamp with a time constant of about
+* 0.9 us at ss_cold, 1.82 V after 8 us. A run whose mean over the last 0.5 us
+* lies more than 1 mV from that over the 0.5 us before has not settled, and
+* prints no figure.
+meas tran vraw_tail1 avg v(vraw) from=7u to=7.5u
+meas tran vraw_tail2 avg v(vraw) from=7.5u to=8u
+let vraw_rise = vraw_tail2 - vraw_tail1
+if abs(vraw_rise) > 1m
+  echo "overdrive: vraw still moves by $&vraw_rise V over the last 0.5 us"
   quit 1
 end
 

@@ -174,7 +174,7 @@ Each note gives what failed, its cause and its fix.
 89. Test load, fourth and fifth attempts: a plain 400 kohm res_high_po read 2.70 to 3.18 uA over the corners. Kept: 305 kohm in series with an nfet_01v8 of W/L 1.6/16 in triode, 2.98 to 3.02 uA over the corners and 3.002 to 3.026 uA at 3 sigma.
 90. The bias cell's ib_load port stayed open when the reset's bias branch was removed, and nothing else loaded it. Every whole-circuit operating point then met a singular matrix and fell back to ngspice's transient operating point, which stopped before the 120 pF storage had charged. The rf deck started vraw at 1.28 V at tt instead of its clamp, vreg still drifted by 3 mV at 8 us, and the settling step printed no vreg. Fix: the port and the diode loads that benches hung on it are removed. The operating point converges by gmin stepping, and one rf run at tt started at the 1.606 V clamp and read vreg 1.1911 V.
 91. From RF onset the limiter's held node a starts at 0 V. With CA to vss it could only be charged by MP1's current below the knee, while CV lifted s on the onset's 0.4 V/us, so the second inverter held the shunt on at 37 to 46 uA below the knee. vraw stalled near 0.9 V and vreg had not reached 1.14 V after 8 us at tt (one onset run). A limiter alone fed 46 uA into 120 pF showed the same within a second at every corner, and also without CV. A weak nfet of 0.42/2 from vraw to a, gated by g, only cut the current to 41 uA. Fix: CA returns to vraw, so a rises with vraw and the shunt draws at most 4 uA at onset, and RZ goes from 40 to 120 um, since the direct path through the held gate is gone (54 to 60 deg at 10 uA, limstep peaks within 25 mV of before). One onset run at tt on the schematic limiter then reached 1.14 V at 4.95 us.
-92. From RF onset at +10 dBm the limiter's sense capacitor lifts s on the 3 V/us rise near 1.0 V, MN1 pulls the held node down, and the shunt takes about 330 uA, holding vraw near 1.1 V for more than a microsecond at tt. The overdrive bench's 2 us run therefore ends at 1.10 to 1.33 V, below the clamp. A limiter alone fed from 2.5 V through 3.5 kohm into 120 pF stalled at 1.10 V (tt), 1.22 V (ss_cold) and 0.97 V (ff_hot). A 0.2 pF sense capacitor reached the clamp within 1 us, but limstep rose to 2.103 V at ss_cold and the +10 dBm reader run at tt read vreg 1.114 to 1.267 V; 0.4 pF read 1.144 to 1.252 V there. A pfet diode from vraw to the held node slowed the rise further and lifted the 1 mA clamp by 60 mV at tt. No fix is in and the 0.8 pF stays. device_stress and rf_peak judge only the first 2 us from onset, and the settled stress at +10 dBm is judged by reader_device_stress and step_device_stress.
+92. From RF onset at +10 dBm the limiter's sense capacitor lifts s on the 3 V/us rise near 1.0 V, MN1 pulls the held node down, and the shunt takes about 330 uA, holding vraw near 1.1 V for more than a microsecond at tt. The overdrive bench's 2 us run therefore ends at 1.10 to 1.33 V, below the clamp. A limiter alone fed from 2.5 V through 3.5 kohm into 120 pF stalled at 1.10 V (tt), 1.22 V (ss_cold) and 0.97 V (ff_hot). A 0.2 pF sense capacitor reached the clamp within 1 us, but limstep rose to 2.103 V at ss_cold and the +10 dBm reader run at tt read vreg 1.114 to 1.267 V; 0.4 pF read 1.144 to 1.252 V there. A pfet diode from vraw to the held node slowed the rise further and lifted the 1 mA clamp by 60 mV at tt. No fix is in and the 0.8 pF stays. The rail still reaches the clamp: the overdrive bench runs 8 us from onset and gives a figure only once vraw has settled there.
 93. The threshold search took the regulator's drop as constant below its regulated level. With the current-buffer regulator the drop was 40 mV at a 1.174 V hold against 34 mV at 1.15 V, so the first trial read vreg 1.1344 V, outside the 5 mV threshold state, and the search stopped (clean-clone CI run). Fix: secant steps on the hold until vreg is within 1 mV of 1.14 V. One efficiency run at tt then found -17.96 dBm and confirmed -17.86 dBm.
 94. The regulator's planted capacitor fault, a hundred times the area of the 3 pF capacitor, kept the model's regulator fit from settling within 2000 us, so startup_rail printed no figure and the fault was not counted as caught (clean-clone CI run). It is now ten times the area of the 1.5 pF capacitor, and one model run at tt read 12 us on startup_rail, the run's length and a lower bound.
 95. The model's raw rail at tt had not settled within the agreement's 10 us on 120 pF (time constants of 1.69 and 0.69 us in the last 2 us), so the agreement rows printed no figure. Both the model and the transistor onset run 14 us now. One agreement run at tt read 0.001% on vraw, 3.8% on the held current and 1.09 us on the rail time.
@@ -186,4 +186,5 @@ Each note gives what failed, its cause and its fix.
 
 98. regloop read the loop gain as H/(1-H) from the closed-loop response H of vfb to vref, which opens the amplifier loop but leaves the compensation loop closed, so it read 57 to 64 deg while the regulator rang on a load step. Opened at the pass device's gate, where every loop passes (two injections, vraw 1.3 and 1.95 V), the margin at 3 uA was 37.9 deg at tt, 31.3 deg at ss_cold and 42.8 deg at ff_hot, and 49.1 to 53.1 deg with no load (signoff sim regloop at each corner). The cause is the compensation loop from vreg through CC into the common-gate buffer. It crosses over near 0.85 MHz at 3 uA, CC against the buffer's 1/gm of about 250 nA puts a pole near 0.8 MHz, and the pass gate's capacitance integrates, so the loop nears 180 deg at its crossover. The amplifier loop stays well inside, since its own crossover sits near 0.12 MHz. Tried at 3 uA on regloop at the three corners: CX of 2 pF (45.0 deg worst), CC of 1 pF (43.8 deg) and a buffer of eight units instead of five (40.8 deg, and the buffer's bias mismatch reaches vfb through the pair).
 99. A resistor in series with CX puts a zero in the pass gate's impedance. At 220 kohm the opened loop kept at least 60.0 deg, but the whole-circuit onset at ss_cold then dipped to 1.131 V after vreg first reached 1.14 V (1.140 V before, onset_vreg_low) while its peak fell from 1.277 to 1.233 V. During that start vreg's rise lifts the buffer's source through CC until the common-gate device cuts off, and the pull-up that balances it then drives the pass gate up while vreg is still below its level. Block runs of bias, regulator and reset driven by the onset's own raw rail at ss_cold gave, for 120, 150, 180 and 220 kohm, a lowest vreg from 0.2 us after the first 1.14 V of 1.154, 1.148, 1.141 and 1.131 V and a highest vreg after release of 1.252, 1.248, 1.244 and 1.239 V. CX of 1.25 pF with 150 kohm lowered the peak to 1.232 V but left the reset released while vreg was below 1.00 V at ff_hot (0.9988 V on the 1 us ramp), and at 220 kohm a clamp on the buffer four times wider gave 1.256 V high and 1.138 V low. Fix: 150 kohm under the 1 pF CX, a zero near 1 MHz. The opened loop keeps at least 56.6 deg over the three corners (57.4 at tt, 58.8 at ss_cold), 52.8 deg at 3 sigma and 53.0 deg at worst over the seven crossings. A 0.3 uA step on the 3 uA load (one transient run at each corner and both raw-rail levels) dipped vreg by 3.6 to 4.7 mV with a ring of about 1 us before, and dips it by 2.3 to 3.2 mV with no ring now. On the block benches vreg_step_off, linefall_high and reset_while_low are met, and vreg_step_on rose from 1.110 to 1.127 V at worst. One whole-circuit onset at ss_cold read vreg between 1.140 and 1.238 V after the first 1.14 V, so onset_vreg_high is met there too (1.277 V before).
-100. In the clean-clone CI run of ea4d7ed the agreement bench at ss_cold had not finished after its 50 minutes, so its four rows printed no figure there (tt and ff_hot were met). Its transistor run lasts 14 us from RF onset, and on this machine one 8 us onset at ss_cold alone costs 1048 to 1178 CPU seconds, with or without the regulator's lead resistor, while eight runs shared the 8 cores. No fix is in. The rows stand in signoff/pending, and the transistor run must be shortened, for example started near its settled state, before they can be judged within CI's time.
+100. In the clean-clone CI run of ea4d7ed the agreement bench at ss_cold had not finished after its 50 minutes, so its four rows printed no figure there (tt and ff_hot were met). Its transistor run lasted 14 us from RF onset, and on this machine one 8 us onset at ss_cold alone costs 1048 to 1178 CPU seconds while eight runs share the 8 cores. Fix: the transistors' onset stops once por_n passes 1.14 V, by which time vreg has reached 1.14 V and the reset is released (3.6 us at ss_cold), and their settled raw rail comes from a 4 us run started near the operating point, as in the rf deck. One agreement run at ss_cold beside two other runs then took 17 minutes and read 0.0009% on vraw, 3.30% on the held current, 0.17 us on the rail time and 0.13 us on the release time.
+101. The overstep bench started the raw rail at 1.40 V at every corner, above ff_hot's clamp of 1.36 V, where the rail fell to 0.76 V before the step, and 0.42 V below ss_cold's. It now starts 0.1 V below each corner's clamp at 1 uA, as a tag that runs just below the knee, and there the step to +10 dBm lifts vraw to 1.969 V at ss_cold (one overstep run), against 1.900 V from 1.40 V and 1.859 V from 1.25 V. The limiter's armed response overshoots the knee, the cause of limstep_peak. No fix is in, and vraw_step_limit stands open.
