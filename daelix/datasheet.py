@@ -26,6 +26,7 @@ WAVE_BENCHES = {"reset": ("por", "por_release", ["vrise", "vfall"]),
 WAVE_NAMES = ["vraw", "vreg", "por_n"]
 LAYOUTS = ["multiplier", "limiter"]
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CVREG_PF = 10               # pF that every bench puts on vreg beside the load and the logic's leakage
 
 PINS = {
     "rf":        ("input",  "antenna feed against vss, at {frequency} MHz"),
@@ -34,7 +35,10 @@ PINS = {
                             "tester ({vdd_low} to {vdd_high} V) in test mode"),
     "vreg":      ("output", "regulated rail of the tag, {vreg_low} to {vreg_high} V at {iload} uA"),
     "vref":      ("input",  "{vref} V reference from the die's bandgap"),
-    "vref_ok":   ("input",  "the bandgap's ready flag at vraw level, which holds the reset asserted while low"),
+    "vref_ok":   ("input",  "the bandgap's ready flag at vraw level, which holds the reset asserted while low. "
+                            "It must fall once vraw drops below 1.0 V, since the reset follows a fast brown-out "
+                            "through it. With the flag held high, a 4 us fall of vraw to 0 V leaves the reset "
+                            "released while vreg falls through 0.90 V (failing)"),
     "por_n":     ("output", "reset of the tag's logic at vreg level, low until vreg passes the release level"),
     "test_clk":  ("input",  "tester strobe at vreg level, with a weak pull-down"),
     "test_data": ("input",  "serial unlock key and commands at vreg level, with a weak pull-down"),
@@ -541,7 +545,7 @@ def write(inputs, output):
     facts = {"frequency": plain(inputs.antenna["ant_f"] / 1e6), "vraw_max": plain(vraw_max),
              "vdd_low": plain(min(vdd)), "vdd_high": plain(max(vdd)),
              "vreg_low": plain(vreg["min"]), "vreg_high": plain(vreg["max"]),
-             "iload": plain(round(iload * 1e6, 6)), "vref": plain(vrefs.pop())}
+             "iload": plain(round(iload * 1e6, 6)), "vref": plain(vrefs.pop()), "cvreg": plain(CVREG_PF)}
 
     sources = {plot: run.source(row) for plot, (_, row, _) in WAVE_BENCHES.items()}
     text = document(inputs, facts, sources, pav)
@@ -608,7 +612,8 @@ def document(inputs, facts, sources, pav):
     text.append(f"The bench antenna is a Thevenin source behind a series resistor and an inductor of Q "
                 f"{plain(inputs.antenna['ant_q'])}. It is conjugate-matched to the extracted core at the "
                 f"typical corner at {dbm(inputs.antenna['ant_pmin_dbm'])} available and held fixed "
-                f"over the corners. The tag's load on vreg is {facts['iload']} uA.\n")
+                f"over the corners. The tag's load on vreg is {facts['iload']} uA and {facts['cvreg']} pF, "
+                f"with the logic's leakage, and every figure holds for that load.\n")
 
     # electrical characteristics
     text.append("## 4 Electrical characteristics\n")
@@ -700,7 +705,9 @@ def document(inputs, facts, sources, pav):
                 f"schematic. Over mismatch at the typical corner the release level lies within "
                 f"{run.span('por_release_mismatch')} at 3 sigma. While vreg is low, por_n stays at or below "
                 f"{run.quote('reset_while_low')}. After a raw-rail ramp vreg settles at "
-                f"{run.span('startup_regulator')} and overshoots to at most {run.quote('vreg_overshoot')}.\n")
+                f"{run.span('startup_regulator')} and overshoots to at most {run.quote('vreg_overshoot')} from the "
+                f"startup bench's soft source of 1 V/us behind 30 kohm. On a 1 us forced ramp vreg follows "
+                f"vraw above 1.26 V after the reset's release (failing).\n")
     text.append(figure_line(3, "datasheet_reset.png",
                             f"por_n against vreg as the raw rail is ramped up and back down at tt, "
                             f"{sources['reset']} (bench por of the sign-off run). In this run the reset is "
@@ -708,8 +715,12 @@ def document(inputs, facts, sources, pav):
                             f"{number(reset['vfall'])} V.") + "\n")
     text.append(f"From RF onset at {dbm(pav)} with {facts['iload']} uA on vreg, every node starts "
                 f"empty and the reset is asserted. Once vreg has reached {plain(run.row('onset_vreg_low')['min'])} "
-                f"V it stays between {run.value('onset_vreg_low')} and {run.value('onset_vreg_high')} at the "
-                f"worst corners of the extracted core. {model_times(run)}\n")
+                f"V it stays between {run.value('onset_vreg_low')} and {run.value('onset_vreg_high')} at "
+                f"{', '.join(CORNERS[:-1])} and {CORNERS[-1]} with {facts['cvreg']} pF on vreg. With no capacitance or "
+                f"with 30 pF on vreg it falls below 1.14 V again at ss_cold, and with none the reset is "
+                f"released twice. With fast transistors at -40 C it falls well below 1.14 V after the "
+                f"reset's release while vraw is still rising, before it settles (failing). "
+                f"{model_times(run)}\n")
     text.append(figure_line(4, "datasheet_onset.png",
                             f"vraw, vreg and por_n from RF onset at {dbm(pav)} and {facts['iload']} uA at "
                             f"tt, {sources['onset']} (bench onset of the sign-off run). In this run vreg "
@@ -725,11 +736,12 @@ def document(inputs, facts, sources, pav):
                 f"its current range and {run.span('clamp_high_current')} at the high end over the corners "
                 f"(clamp_low_current and clamp_high_current in section 4.2), and draws at most "
                 f"{run.quote('limiter_tester_current')} when the tester forces the raw rail. From RF onset at "
-                f"{dbm(run.row('vraw_limit')['at']['pav_dbm'])} the raw rail peaks at "
-                f"{run.quote('vraw_limit')}, the rf pad at {run.quote('rf_peak')} and the largest voltage "
+                f"{dbm(run.row('vraw_limit')['at']['pav_dbm'])}, in a run that lasts until the raw rail has "
+                f"settled on the clamp, the raw rail peaks at {run.quote('vraw_limit')}, the rf pad at {run.quote('rf_peak')} and the largest voltage "
                 f"across a multiplier device at {run.quote('device_stress')}.\n")
     text.append(f"A step of available power while the tag runs sets the limiter's hardest case. After the "
-                f"step from {dbm(pav)} the raw rail peaks at {run.quote('vraw_step_limit')}, and the limiter "
+                f"step from {dbm(pav)}, with the raw rail started 0.1 V below the corner's clamp at 1 uA, it "
+                f"peaks at {run.quote('vraw_step_limit')}, and the limiter "
                 f"alone on the storage capacitor peaks at {run.quote('limstep_peak')} after a current step. "
                 f"Device stress after the step reaches {run.quote('step_device_stress')}.\n")
 

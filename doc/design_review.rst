@@ -221,11 +221,19 @@ The reader's field of the air interface (EPC UHF Gen2) was put into whole-circui
 |      | from onset at the regulator's slew of 0.05   |           | and linefall_high are then open              |                                  |
 |      | V/us and stood at 1.10 V at 8 us             |           |                                              |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
-| 37   | At +10 dBm onset the sense capacitor fires   | medium    | Open; a smaller sense capacitor failed the   | overdrive (2 us only),           |
+| 37   | At +10 dBm onset the sense capacitor fires   | medium    | Open; a smaller sense capacitor failed the   | vraw_limit,                      |
 |      | near 1.0 V and holds vraw near 1.1 V for     |           | reader rows at tt                            | reader_vreg_low                  |
 |      | over a microsecond                           |           |                                              |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
 | 38   | Opened at the pass gate, the regulator had   | high      | 150 kohm under the 1 pF from vraw to the     | regulator_stability              |
 |      | 31 deg at ss_cold and 3 uA; regloop opened   |           | pass gate; regloop opens that gate           |                                  |
 |      | the amplifier loop alone                     |           |                                              |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 39   | overdrive stopped 2 us after onset, below    | medium    | overdrive runs 8 us and gives no figure      | vraw_limit, device_stress,       |
+|      | the clamp, and overstep started above        |           | until vraw settles; overstep starts 0.1 V    | rf_peak, vraw_step_limit         |
+|      | ff_hot's clamp                               |           | below each clamp                             |                                  |
++------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
+| 40   | The datasheet left out the 10 pF on vreg,    | low       | Stated in sections 3 and 6, the pin table    | onset_vreg_low, brownout_reset,  |
+|      | the reset's need of vref_ok in a brown-out   |           | and the rows' parameters                     | vreg_overshoot                   |
+|      | and vreg_overshoot's source                  |           |                                              |                                  |
 +------+----------------------------------------------+-----------+----------------------------------------------+----------------------------------+
