@@ -68,7 +68,7 @@ layout: netlists $(LAYOUTS)
 N   ?= 1..5
 IDC ?= 3u
 VDC ?= 1.2
-BENCHES = rf overdrive onset overstep reader efficiency testmode testload por quiescent regulation regloop limloop limstep linestep loadstep startup drain
+BENCHES = rf overdrive overstep reader efficiency testmode testload por quiescent regulation regloop limloop limstep linestep loadstep startup drain
 
 sizing:
 	$(PYTHON) -m daelix.sizing --stages $(N) --idc $(IDC) --vdc $(VDC)

@@ -2,6 +2,9 @@
 * onset.spice : whole circuit from RF onset at -6 dBm
 * ==============================================================================
 
+* The agreement bench runs this deck on the corner's netlist and passes its
+* figures on, beside its own comparison with the model.
+
 .include ../spice/frontend.spice
 .include logic.spice
 .include antenna.spice

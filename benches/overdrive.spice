@@ -44,39 +44,66 @@ iload   vreg  0  {iload}
 * ------------------------------------------------------------------------------
 
 * Every node starts at 0 V (uic), so the antenna's sine steps on at t = 0 into
-* empty pumps and storage, and por_n starts low with the reset asserted. The
-* run lasts until the raw rail has settled on the clamp, so that its peak is
-* read at the clamp.
+* empty pumps and storage, and por_n starts low with the reset asserted.
 
 .control
 set num_threads = 1
 save v(rf) v(vraw) v(xdut.xmult.a1) v(xdut.xmult.v1) v(xdut.xmult.a2)
 
+* The run lasts until the raw rail has settled on the clamp, as a rail fed at
+* +10 dBm ends: on the 120 pF of storage it nears the clamp with a time
+* constant of about 0.9 us at ss_cold, 1.82 V after 8 us. From 4 us on, past
+* the stall near 1.1 V that the sense capacitor causes at onset, the run
+* pauses every 0.5 us, and it has settled once the mean of vraw over the last
+* 0.5 us lies within 1 mV of that over the 0.5 us before. A run that has not
+* settled by 8 us, or that stops short, prints no figure.
+*
 * A first step of 27.3 ps from all-zero nodes stalls at ff_hot (timestep too
 * small at the reset comparator's node q1), so the print step, which ngspice
 * also takes as its first step, is 1 ps.
+stop when time gt 4u
 tran 1p 8u 0 27.3p uic
-
-* A run that stops short prints no figure.
 let tend = 0
 let tend = vecmax(time)
-if tend < 7.999u
-  echo "overdrive: transient stopped at $&tend s"
+let settled = 0
+let pauses = 0
+while pauses < 10
+  if tend lt 3.999u
+    echo "overdrive: transient stopped at $&tend s"
+    quit 1
+  end
+  let t0 = tend - 1u
+  let t1 = tend - 0.5u
+  meas tran vraw_tail1 avg v(vraw) from=$&t0 to=$&t1
+  meas tran vraw_tail2 avg v(vraw) from=$&t1 to=$&tend
+  let vraw_move = vraw_tail2 - vraw_tail1
+  if abs(vraw_move) le 1m
+    let settled = 1
+    break
+  end
+  if tend ge 7.999u
+    break
+  end
+  let tnext = tend + 0.5u
+  delete all
+  stop when time gt $&tnext
+  resume
+  let tend = vecmax(time)
+  let tshort = tnext - 0.1u
+  if tend lt tshort
+    if tend lt 7.999u
+      echo "overdrive: transient stopped at $&tend s"
+      quit 1
+    end
+  end
+  let pauses = pauses + 1
+end
+if settled lt 0.5
+  echo "overdrive: vraw still moves by $&vraw_move V over the last 0.5 us at $&tend s"
   quit 1
 end
-
-* The raw rail must have settled on the clamp, as a rail fed at +10 dBm ends:
-* on the 120 pF of storage it nears the clamp with a time constant of about
-* 0.9 us at ss_cold, 1.82 V after 8 us. A run whose mean over the last 0.5 us
-* lies more than 1 mV from that over the 0.5 us before has not settled, and
-* prints no figure.
-meas tran vraw_tail1 avg v(vraw) from=7u to=7.5u
-meas tran vraw_tail2 avg v(vraw) from=7.5u to=8u
-let vraw_rise = vraw_tail2 - vraw_tail1
-if abs(vraw_rise) > 1m
-  echo "overdrive: vraw still moves by $&vraw_rise V over the last 0.5 us"
-  quit 1
-end
+let t_settled_us = tend * 1e6
+echo "t_settled_us = $&t_settled_us"
 
 * raw rail and pad
 let vraw_max = vecmax(v(vraw))

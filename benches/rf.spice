@@ -43,7 +43,7 @@ iload   vreg  0  {iload}
 * Start near the operating point. A current about that of the pumps at -6 dBm
 * holds vraw on the limiter in the operating point and fades as the antenna
 * rings up, so vraw starts at each corner's own clamp level, and the rails
-* settle within 1.5 us; the settling post reads the last 2 us. The reset is
+* settle within 1.5 us; the settling post reads the last 1 us. The reset is
 * held by vref_ok rather than by an initial condition on por_n, which would
 * load vreg in the operating point and kick it up at the start.
 ipre    0  vraw  pwl(0 {ipre} 20n 0)
@@ -51,11 +51,11 @@ ipre    0  vraw  pwl(0 {ipre} 20n 0)
 .control
 set num_threads=1
 save v(vraw) v(vreg) v(por_n)
-tran 27.3p 4u 0 27.3p
+tran 27.3p 3u 0 27.3p
 linearize v(vraw) v(vreg) v(por_n)
 wrdata rf_tail.txt v(vraw) v(vreg) v(por_n)
-meas tran vraw_min min v(vraw) from=2u to=4u
-meas tran vraw_peak max v(vraw) from=2u to=4u
+meas tran vraw_min min v(vraw) from=2u to=3u
+meas tran vraw_peak max v(vraw) from=2u to=3u
 echo "vraw_low = $&vraw_min"
 echo "vraw_high = $&vraw_peak"
 .endc

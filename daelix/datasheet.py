@@ -21,8 +21,10 @@ from daelix.crossings import CrossingError, read_table
 
 CORNERS = results.CORNERS
 SWEEP_COLUMNS = ["pav_dbm", "vraw_v", "vreg_v", "idc_ua", "dc_power_pct", "efficiency_pct"]
-WAVE_BENCHES = {"reset": ("por", "por_release", ["vrise", "vfall"]),
-                "onset": ("onset", "onset_vreg_high", ["t_rail_us", "t_por_us"])}
+# plot: bench, its waveform and log at tt, the row that names the netlist, and
+# the figures printed into that log; the agreement bench runs the onset deck
+WAVE_BENCHES = {"reset": ("por", "por", "run.log", "por_release", ["vrise", "vfall"]),
+                "onset": ("agreement", "onset", "onset.log", "onset_vreg_high", ["t_rail_us", "t_por_us"])}
 WAVE_NAMES = ["vraw", "vreg", "por_n"]
 LAYOUTS = ["multiplier", "limiter"]
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -253,18 +255,20 @@ def read_wave(path, names):
     return wave
 
 
-def find_wave(folder, bench):
-    """The waveform file that the run of BENCH at tt left, mismatch samples aside."""
-    found = [path for path in sorted((Path(folder) / "spec" / bench).glob(f"tt*/{bench}.txt"))
+def find_wave(folder, bench, stem=None):
+    """The waveform file STEM.txt (BENCH.txt by default) that the run of BENCH
+    at tt left, mismatch samples aside."""
+    stem = stem or bench
+    found = [path for path in sorted((Path(folder) / "spec" / bench).glob(f"tt*/{stem}.txt"))
              if "_sample_" not in path.parent.name]
     if len(found) != 1:
-        raise DatasheetError(f"{folder}: expected one {bench}.txt at tt, found {len(found)}")
+        raise DatasheetError(f"{folder}: expected one {stem}.txt of {bench} at tt, found {len(found)}")
     return found[0]
 
 
-def read_printed(folder, names):
+def read_printed(folder, names, log="run.log"):
     """Figures that a run printed into its log, as name = number."""
-    path = Path(folder) / "run.log"
+    path = Path(folder) / log
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     try:
@@ -507,10 +511,10 @@ class Inputs:
             raise DatasheetError(f"{args.sweeps}: the corners' sweeps use different powers")
 
         self.waves, self.printed = {}, {}
-        for plot, (bench, _, names) in WAVE_BENCHES.items():
-            path = find_wave(args.run, bench)
+        for plot, (bench, stem, log, _, names) in WAVE_BENCHES.items():
+            path = find_wave(args.run, bench, stem)
             self.waves[plot] = read_wave(path, WAVE_NAMES)
-            self.printed[plot] = read_printed(path.parent, names)
+            self.printed[plot] = read_printed(path.parent, names, log)
         split_transfer(self.waves["reset"])
 
         self.antenna = read_params(args.antenna)
@@ -547,7 +551,7 @@ def write(inputs, output):
              "vreg_low": plain(vreg["min"]), "vreg_high": plain(vreg["max"]),
              "iload": plain(round(iload * 1e6, 6)), "vref": plain(vrefs.pop()), "cvreg": plain(CVREG_PF)}
 
-    sources = {plot: run.source(row) for plot, (_, row, _) in WAVE_BENCHES.items()}
+    sources = {plot: run.source(row) for plot, (_, _, _, row, _) in WAVE_BENCHES.items()}
     text = document(inputs, facts, sources, pav)
 
     # plots, once the text has found every figure
@@ -556,7 +560,7 @@ def write(inputs, output):
     plot_rails(inputs.sweeps, folder / "datasheet_rails.png", model_credit)
     plot_efficiency(inputs.sweeps, folder / "datasheet_efficiency.png", model_credit, vreg["min"])
     credits = {plot: f"{sources[plot]} at tt: bench {bench} of signoff run {args.config} ({args.run})"
-               for plot, (bench, _, _) in WAVE_BENCHES.items()}
+               for plot, (bench, _, _, _, _) in WAVE_BENCHES.items()}
     plot_reset(inputs.waves["reset"], folder / "datasheet_reset.png", credits["reset"], sources["reset"])
     plot_onset(inputs.waves["onset"], folder / "datasheet_onset.png", credits["onset"], sources["onset"])
 
@@ -570,7 +574,7 @@ def document(inputs, facts, sources, pav):
     text.append("# daelix-rectifier datasheet\n")
     text.append(f"Written by `make datasheet` (`python3 -m daelix.datasheet`) from the sign-off run "
                 f"`signoff run {args.config}` in {args.run}, the model's sweeps in {args.sweeps} "
-                f"(`make model`), and the waveforms that its por and onset benches wrote at tt. "
+                f"(`make model`), and the waveforms that its por and agreement benches wrote at tt. "
                 f"Edit the generator, not this file.\n")
 
     # description
@@ -723,8 +727,8 @@ def document(inputs, facts, sources, pav):
                 f"{model_times(run)}\n")
     text.append(figure_line(4, "datasheet_onset.png",
                             f"vraw, vreg and por_n from RF onset at {dbm(pav)} and {facts['iload']} uA at "
-                            f"tt, {sources['onset']} (bench onset of the sign-off run). In this run vreg "
-                            f"reaches {plain(onset_row['min'])} V after {number(onset['t_rail_us'])} us and the "
+                            f"tt, {sources['onset']} (the onset deck in bench agreement of the sign-off "
+                            f"run). In this run vreg reaches {plain(onset_row['min'])} V after {number(onset['t_rail_us'])} us and the "
                             f"reset is released after {number(onset['t_por_us'])} us.") + "\n")
 
     # limiter

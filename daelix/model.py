@@ -6,6 +6,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from daelix.fit import (MAX_STEP, ROOT, FitError, control, crossing, environment_setup, fit_all, model_cards,
-                        run)
-from daelix.search import PERIOD, controller_copy, watts
+                        read_values, run, simulate)
+from daelix.search import PERIOD, controller_copy, resolve_includes, watts
 from daelix.settle import Unsettled, average, extrapolate
 
 # ------------------------------------------------------------------------------
@@ -27,8 +28,10 @@ VRAIL = 1.14                # V, regulated rail reached
 VRELEASE = 0.6              # V on por_n, as in the onset deck
 ONSET_STOP = 12e-6          # s of the model from RF onset
 AGREEMENT_STOP = 14e-6      # s of the model from RF onset, settled on the clamp
-EDGES_STOP = 10e-6          # s of the transistors at most, the startup rows' bound
-SETTLED_STOP = 4e-6         # s of the transistors from near the operating point
+SETTLED_STOP = 2.5e-6       # s of the transistors from near the operating point
+SETTLED_SPAN = 1e-6         # s, tail of that run, which has settled within 1.5 us
+ONSET_DECK = ROOT / "benches" / "onset.spice"
+ONSET_FIGURES = ("t_rail_us", "t_por_us", "vreg_max", "vreg_min", "vraw_max")
 SETTLE_SPAN = 2e-6          # s, tail that the settled rail is taken from
 IPRE = 45e-6                # A, about the pumps' current at -6 dBm, as in the rf deck
 
@@ -85,7 +88,7 @@ def model_deck(setup, name, pav_dbm, stop, vectors, blocks=None, uic=True):
 
 
 def transistor_lines(setup, name, vok):
-    """Whole circuit behind the antenna at -6 dBm, as in the onset and rf decks."""
+    """Whole circuit behind the antenna at -6 dBm, as in the rf deck."""
     logic = controller_copy(setup.folder)
     return [
         f"* transistors {name}",
@@ -110,23 +113,17 @@ def transistor_lines(setup, name, vok):
     ] + die_lines(setup.vref)
 
 
-def transistor_deck(setup, name, stop=EDGES_STOP):
-    """Whole circuit from RF onset at -6 dBm, as the onset deck, until both
-    edges have passed. por_n sits at or below vreg, so once it is above the
-    rail level vreg has reached it and the reset has been released."""
-    lines = transistor_lines(setup, name, "1.2")
-    vectors = ["v(vraw)", "v(vreg)", "v(por_n)"]
-    return "\n".join(lines + [
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(vectors),
-        f"stop when v(por_n) gt {VRAIL}",
-        f"tran 1p {stop:.6g} 0 {MAX_STEP} uic",
-        f"wrdata {name}.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
-    ])
+def onset_deck(setup):
+    """The onset bench's deck on the corner's netlist: the whole circuit from
+    RF onset at -6 dBm for 8 us, which echoes its figures and writes onset.txt."""
+    text = ONSET_DECK.read_text()
+    logic = controller_copy(setup.folder)
+    text, count = re.subn(r"^\.include\s+logic\.spice\s*$", f".include {logic}", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise FitError(f"{ONSET_DECK} does not include logic.spice once")
+    return "\n".join(["* onset deck on the corner's netlist", f".include {setup.header}",
+                      f".include {setup.netlist}", resolve_includes(text, ONSET_DECK.parent)])
 
 
 def settled_deck(setup, name, stop=SETTLED_STOP):
@@ -195,18 +192,18 @@ def run_model_onset(setup, stop=ONSET_STOP, settle=True, bounded=False, report=N
 
 
 def run_transistor_onset(setup):
-    """Onset times of the transistors, and their settled raw rail from the
-    run started near the operating point."""
+    """The onset deck's figures, and the transistors' onset times and settled
+    raw rail, the last from the run started near the operating point."""
+    log = simulate(setup.folder, "onset", onset_deck(setup))
+    figures = read_values(log, ONSET_FIGURES)
     columns = {"vraw": "v(vraw)", "vreg": "v(vreg)", "por_n": "v(por_n)"}
-    time, waves = run(setup.folder, "transistor_onset", transistor_deck(setup, "transistor_onset"), columns)
-    edges = onset_figures(time, waves, settle=False)
     time, waves = run(setup.folder, "transistor_settled", settled_deck(setup, "transistor_settled"), columns,
                       stop=SETTLED_STOP)
     try:
-        vraw = extrapolate(time, waves["vraw"], SETTLE_SPAN).final
+        vraw = extrapolate(time, waves["vraw"], SETTLED_SPAN).final
     except Unsettled as error:
         raise FitError(f"vraw has not settled: {error}") from None
-    return Onset(edges.t_rail, edges.t_por, vraw)
+    return Onset(figures["t_rail_us"] * 1e-6, figures["t_por_us"] * 1e-6, vraw), figures
 
 
 def held_current(setup, model):
@@ -343,7 +340,7 @@ def main(argv=None):
             figures = {"t_rail_us": onset.t_rail * 1e6, "t_por_us": onset.t_por * 1e6}
         elif args.bench == "agreement":
             model = run_model_onset(setup, stop=AGREEMENT_STOP)
-            transistors = run_transistor_onset(setup)
+            transistors, onset = run_transistor_onset(setup)
             report(f"model: vraw {model.vraw:.4f} V, rail {model.t_rail * 1e6:.3f} us, "
                    f"release {model.t_por * 1e6:.3f} us")
             report(f"transistors: vraw {transistors.vraw:.4f} V, rail {transistors.t_rail * 1e6:.3f} us, "
@@ -356,6 +353,7 @@ def main(argv=None):
                 "idc_err_pct": percent_error(held_model, held_transistors),
                 "t_rail_err_us": abs(model.t_rail - transistors.t_rail) * 1e6,
                 "t_por_err_us": abs(model.t_por - transistors.t_por) * 1e6,
+                **onset,
             }
         else:
             corner = os.environ.get("SIGNOFF_CORNER")

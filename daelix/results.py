@@ -19,7 +19,6 @@ NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "sche
 BENCH_SOURCES = {
     "rf":         "extracted core",
     "overdrive":  "extracted core",
-    "onset":      "extracted core",
     "overstep":   "extracted core",
     "efficiency": "extracted core",
     "testmode":   "extracted core",
@@ -28,6 +27,13 @@ BENCH_SOURCES = {
     "logic_flow": "routed layout",
     "model":      "model",
     "agreement":  "model against extracted core",
+}
+
+# Figures that a bench prints from the transistors alone: the agreement runs
+# the onset deck on the extracted core and passes its figures on.
+FIGURE_SOURCES = {
+    "agreement.vreg_max": "extracted core",
+    "agreement.vreg_min": "extracted core",
 }
 
 
@@ -148,8 +154,10 @@ def limit_text(row):
 
 def source(row, netlists):
     """Netlist behind a row's figures, as the tables name it."""
-    bench = row.get("figure", "").split(".")[0]
-    return BENCH_SOURCES.get(bench, ", ".join(sorted(netlists)))
+    figure = row.get("figure", "")
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
+    return BENCH_SOURCES.get(figure.split(".")[0], ", ".join(sorted(netlists)))
 
 
 def table(rows, values, status):

@@ -139,18 +139,22 @@ def test_garbled_wave_fails(tmp_path, text):
 
 
 def test_wave_found_once_at_tt():
-    path = datasheet.find_wave(RUN, "onset")
-    assert path.parent.name == "tt_iload_3e-06_pav_dbm_-6.0"
+    path = datasheet.find_wave(RUN, "agreement", "onset")
+    assert path.name == "onset.txt" and path.parent.name == "tt"
     assert datasheet.find_wave(RUN, "por").parent.name == "tt"
     with pytest.raises(datasheet.DatasheetError, match="found 0"):
         datasheet.find_wave(RUN, "overdrive")
+    with pytest.raises(datasheet.DatasheetError, match="found 0"):
+        datasheet.find_wave(RUN, "agreement")
 
 
 def test_printed_figures_read_from_the_log():
-    printed = datasheet.read_printed(RUN / "spec/onset/tt_iload_3e-06_pav_dbm_-6.0", ["t_rail_us", "t_por_us"])
+    printed = datasheet.read_printed(RUN / "spec/agreement/tt", ["t_rail_us", "t_por_us"], "onset.log")
     assert printed == {"t_rail_us": pytest.approx(2.324), "t_por_us": pytest.approx(2.188)}
     with pytest.raises(datasheet.DatasheetError, match="no figure t_settle"):
-        datasheet.read_printed(RUN / "spec/onset/tt_iload_3e-06_pav_dbm_-6.0", ["t_settle"])
+        datasheet.read_printed(RUN / "spec/agreement/tt", ["t_settle"], "onset.log")
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.read_printed(RUN / "spec/agreement/tt", ["t_rail_us"])
 
 
 # ------------------------------------------------------------------------------

@@ -287,15 +287,16 @@ def test_bounded_onset_gives_the_run_length_for_an_edge_never_reached():
     assert len(said) == 2 and all("lower bound" in line for line in said)
 
 
-def test_transistor_onset_stops_once_both_edges_have_passed(tmp_path, monkeypatch):
+def test_agreement_runs_the_onset_deck_on_the_corner_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     setup = fit.Setup(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path, 1.6, 0.6)
-    deck = model.transistor_deck(setup, "transistor_onset").splitlines()
-    # por_n sits at or below vreg, so por_n above the rail level means both edges have passed
-    assert "stop when v(por_n) gt 1.14" in deck
-    assert deck.index("stop when v(por_n) gt 1.14") < next(i for i, line in enumerate(deck) if line.startswith("tran"))
-    assert any(line.startswith("tran 1p 1e-05 ") and line.endswith(" uic") for line in deck)
-    assert "vok     ok_src  0  1.2" in deck
+    deck = model.onset_deck(setup).splitlines()
+    assert deck[1:3] == [f".include {setup.header}", f".include {setup.netlist}"]
+    assert f".include {tmp_path / 'logic.spice'}" in deck
+    assert not any(line.split()[1:] == ["logic.spice"] for line in deck if line.startswith(".include"))
+    assert "tran 1p 8u 0 27.3p uic" in deck and "wrdata onset.txt v(vraw) v(vreg) v(por_n)" in deck
+    includes = [line.split()[1] for line in deck if line.startswith(".include")]
+    assert all(name.startswith("/") for name in includes)
 
 
 def test_transistor_settled_run_starts_near_the_operating_point(tmp_path, monkeypatch):
@@ -305,7 +306,7 @@ def test_transistor_settled_run_starts_near_the_operating_point(tmp_path, monkey
     assert "ipre    0  vraw  pwl(0 4.5e-05 20n 0)" in deck
     assert "vok     ok_src  0  pwl(0 0 200n 0 210n 1.2)" in deck
     tran = next(line for line in deck if line.startswith("tran"))
-    assert tran.split()[2] == "4e-06" and "uic" not in tran
+    assert tran.split()[2] == "2.5e-06" and "uic" not in tran
     assert not any(line.startswith("stop") for line in deck)
 
 

@@ -90,4 +90,5 @@ def test_main_fails_without_run(tmp_path):
 def test_model_and_flow_rows_name_their_source():
     assert results.source({"figure": "model.t_rail_us"}, {"schematic"}) == "model"
     assert results.source({"figure": "agreement.vraw_err_pct"}, {"extracted"}) == "model against extracted core"
+    assert results.source({"figure": "agreement.vreg_min"}, {"extracted"}) == "extracted core"
     assert results.source({"figure": "logic_flow.violations"}, {"schematic"}) == "routed layout"

@@ -54,7 +54,7 @@ The Verilog-A model in model/ has one module for each block (multiplier.va, limi
 | regulator | A loop state x slews toward vset = gain vref as dx/dt = SR tanh(2 pi f (vset - x)/SR). The pass device sources min((vraw - vreg)/rdrop, (x - vreg)/rout), and the quiescent current is drawn from vraw. |
 | por | The threshold is vref (rise - (rise - fall) s), where the state s follows a smooth decision on vreg with a 50 ns time constant. The released state lowers its own threshold, so the hysteresis is continuous positive feedback with no events. |
 
-daelix/fit.py takes every parameter from block runs that the model and agreement benches make at their own corner, on the netlists that the transistor rows use: the extracted multiplier driven at six amplitudes into three forced rails (Idc, and the first-harmonic admittance at the pad), the extracted limiter swept in voltage below its knee and in current above it, the regulator's operating points (regulated level, output resistance, dropout and quiescent current), a 1 us raw-rail ramp for its slew and settling time, and the reset's levels with vreg forced. The `model` bench then runs the model from RF onset at -6 dBm and 3 uA behind the bench antenna. The `agreement` bench runs the same onset on the model for 14 us and on the whole circuit with the extracted core until vreg has reached 1.14 V and the reset is released, takes the transistors' settled raw rail from a 4 us run started near the operating point as the rf deck does, compares the settled raw rails, compares the multiplier's current into a held 1.2 V at -10 dBm on the model and on the extracted multiplier, and compares the onset times.
+daelix/fit.py takes every parameter from block runs that the model and agreement benches make at their own corner, on the netlists that the transistor rows use: the extracted multiplier driven at six amplitudes into three forced rails (Idc, and the first-harmonic admittance at the pad), the extracted limiter swept in voltage below its knee and in current above it, the regulator's operating points (regulated level, output resistance, dropout and quiescent current), a 1 us raw-rail ramp for its slew and settling time, and the reset's levels with vreg forced. The `model` bench then runs the model from RF onset at -6 dBm and 3 uA behind the bench antenna. The `agreement` bench runs the same onset on the model for 14 us and, through the onset deck (benches/onset.spice), on the whole circuit with the extracted core for 8 us, whose figures it also prints for onset_vreg_high and onset_vreg_low. It takes the transistors' settled raw rail from a 2.5 us run started near the operating point as the rf deck does, compares the settled raw rails, compares the multiplier's current into a held 1.2 V at -10 dBm on the model and on the extracted multiplier, and compares the onset times.
 
 In the clean-clone run of 7c0f5e2, on the regulator before its lead resistor, the model reaches vreg 1.14 V after 1.62 to 2.30 us and releases the reset after 1.14 to 1.44 us over the three corners (startup_rail and startup_release, 10 us allowed). Its settled raw rail agrees with the transistors' within 0.002% (model_agreement), because at -6 dBm the rail sits on the limiter, whose clamp both share. The multiplier's current into the held 1.2 V agrees within 2.0 to 3.8%. The model runs ahead of the transistors by 0.37 to 0.82 us to the rail and 0.60 to 1.45 us to release, because it leaves out the current that the regulator's sink and slew boosts draw from vraw during start-up, and the project's own rows hold that difference to 2 us. Into a held 1.6 V at +10 dBm the model's multiplier delivers 18% more than the extracted multiplier at tt (failure notes), so the model's efficiency above about -6 dBm is optimistic.
 

@@ -186,5 +186,5 @@ Each note gives what failed, its cause and its fix.
 
 98. regloop read the loop gain as H/(1-H) from the closed-loop response H of vfb to vref, which opens the amplifier loop but leaves the compensation loop closed, so it read 57 to 64 deg while the regulator rang on a load step. Opened at the pass device's gate, where every loop passes (two injections, vraw 1.3 and 1.95 V), the margin at 3 uA was 37.9 deg at tt, 31.3 deg at ss_cold and 42.8 deg at ff_hot, and 49.1 to 53.1 deg with no load (signoff sim regloop at each corner). The cause is the compensation loop from vreg through CC into the common-gate buffer. It crosses over near 0.85 MHz at 3 uA, CC against the buffer's 1/gm of about 250 nA puts a pole near 0.8 MHz, and the pass gate's capacitance integrates, so the loop nears 180 deg at its crossover. The amplifier loop stays well inside, since its own crossover sits near 0.12 MHz. Tried at 3 uA on regloop at the three corners: CX of 2 pF (45.0 deg worst), CC of 1 pF (43.8 deg) and a buffer of eight units instead of five (40.8 deg, and the buffer's bias mismatch reaches vfb through the pair).
 99. A resistor in series with CX puts a zero in the pass gate's impedance. At 220 kohm the opened loop kept at least 60.0 deg, but the whole-circuit onset at ss_cold then dipped to 1.131 V after vreg first reached 1.14 V (1.140 V before, onset_vreg_low) while its peak fell from 1.277 to 1.233 V. During that start vreg's rise lifts the buffer's source through CC until the common-gate device cuts off, and the pull-up that balances it then drives the pass gate up while vreg is still below its level. Block runs of bias, regulator and reset driven by the onset's own raw rail at ss_cold gave, for 120, 150, 180 and 220 kohm, a lowest vreg from 0.2 us after the first 1.14 V of 1.154, 1.148, 1.141 and 1.131 V and a highest vreg after release of 1.252, 1.248, 1.244 and 1.239 V. CX of 1.25 pF with 150 kohm lowered the peak to 1.232 V but left the reset released while vreg was below 1.00 V at ff_hot (0.9988 V on the 1 us ramp), and at 220 kohm a clamp on the buffer four times wider gave 1.256 V high and 1.138 V low. Fix: 150 kohm under the 1 pF CX, a zero near 1 MHz. The opened loop keeps at least 56.6 deg over the three corners (57.4 at tt, 58.8 at ss_cold), 52.8 deg at 3 sigma and 53.0 deg at worst over the seven crossings. A 0.3 uA step on the 3 uA load (one transient run at each corner and both raw-rail levels) dipped vreg by 3.6 to 4.7 mV with a ring of about 1 us before, and dips it by 2.3 to 3.2 mV with no ring now. On the block benches vreg_step_off, linefall_high and reset_while_low are met, and vreg_step_on rose from 1.110 to 1.127 V at worst. One whole-circuit onset at ss_cold read vreg between 1.140 and 1.238 V after the first 1.14 V, so onset_vreg_high is met there too (1.277 V before).
-100. In the clean-clone CI run of ea4d7ed the agreement bench at ss_cold had not finished after its 50 minutes, so its four rows printed no figure there (tt and ff_hot were met). Its transistor run lasted 14 us from RF onset, and on this machine one 8 us onset at ss_cold alone costs 1048 to 1178 CPU seconds while eight runs share the 8 cores. Fix: the transistors' onset stops once por_n passes 1.14 V, by which time vreg has reached 1.14 V and the reset is released (3.6 us at ss_cold), and their settled raw rail comes from a 4 us run started near the operating point, as in the rf deck. One agreement run at ss_cold beside two other runs then took 17 minutes and read 0.0009% on vraw, 3.30% on the held current, 0.17 us on the rail time and 0.13 us on the release time.
+100. In the clean-clone CI run of ea4d7ed the agreement bench at ss_cold had not finished after its 50 minutes, so its four rows printed no figure there (tt and ff_hot were met). Its transistor run lasted 14 us from RF onset, and on this machine one 8 us onset at ss_cold alone costs 1048 to 1178 CPU seconds while eight runs share the 8 cores. Fix: the transistors' onset was first stopped once por_n passed 1.14 V (3.6 us at ss_cold), with their settled raw rail from a 4 us run started near the operating point, as in the rf deck, and one agreement run at ss_cold beside two other runs took 17 minutes and read 0.0009% on vraw, 3.30% on the held current, 0.17 us on the rail time and 0.13 us on the release time. The next clean-clone CI run still took 68 minutes, with the 8 us onset bench last, so the agreement now runs the onset deck itself and passes its figures on, the onset bench is gone, and the settled run lasts 2.5 us.
 101. The overstep bench started the raw rail at 1.40 V at every corner, above ff_hot's clamp of 1.36 V, where the rail fell to 0.76 V before the step, and 0.42 V below ss_cold's. It now starts 0.1 V below each corner's clamp at 1 uA, as a tag that runs just below the knee, and there the step to +10 dBm lifts vraw to 1.969 V at ss_cold (one overstep run), against 1.900 V from 1.40 V and 1.859 V from 1.25 V. The limiter's armed response overshoots the knee, the cause of limstep_peak. No fix is in, and vraw_step_limit stands open.
