@@ -187,4 +187,4 @@ Run the tests alone with `make test`. `make model` fits the model at tt, ss_cold
 
 One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search took 901 s of CPU in the run of section 6.
 
-In the run of section 6 the agreement bench, whose model and transistor runs last 14 us from RF onset on the 120 pF of storage, had not finished at ss_cold after 50 minutes, and the three 8 us onset runs ended the sign-off runs. That run took 82 minutes on 8 cores and 473 CPU minutes, well past the 30 minutes that CI aims at. One onset run at ss_cold alone took 1048 to 1178 CPU seconds on this machine, with or without the regulator's lead resistor, so frontend.toml doubles every time-out (patience 2). Earlier clean-clone runs, of ec9b752 (37.6 minutes, 203 CPU minutes, SIGNOFF OPEN on signoff/frontend.toml and SIGNOFF PASS on the limiter and the multiplier, all four planted faults caught) and of 20fa223 (30.6 minutes), finished the agreement within its 25 minutes. The model's sweeps and the datasheet add about 6 minutes after the sign-off runs.
+The table of section 6 comes from the run of ea4d7ed, before the benches changed: there overdrive stopped 2 us after RF onset, overstep started at 1.40 V at every corner, and the agreement's transistor onset lasted 14 us. In the clean-clone run of 76f7ed6 (68 minutes, 411 CPU minutes) the three 8 us overdrive runs had not finished within their 30 minutes and the 8 us onset runs started last. Since then the agreement runs the onset deck itself in place of the onset bench, overdrive stops once vraw has settled (at 8 us at tt and ss_cold in single runs), and rf and the agreement's settled run last 3 and 2.5 us. A clean-clone run of 914c996 was started and had not ended when this was written, so this commit's CI time is not known. frontend.toml doubles every time-out (patience 2), since one 8 us whole-circuit run takes 20 to 35 minutes while eight runs share the cores.

@@ -188,3 +188,4 @@ Each note gives what failed, its cause and its fix.
 99. A resistor in series with CX puts a zero in the pass gate's impedance. At 220 kohm the opened loop kept at least 60.0 deg, but the whole-circuit onset at ss_cold then dipped to 1.131 V after vreg first reached 1.14 V (1.140 V before, onset_vreg_low) while its peak fell from 1.277 to 1.233 V. During that start vreg's rise lifts the buffer's source through CC until the common-gate device cuts off, and the pull-up that balances it then drives the pass gate up while vreg is still below its level. Block runs of bias, regulator and reset driven by the onset's own raw rail at ss_cold gave, for 120, 150, 180 and 220 kohm, a lowest vreg from 0.2 us after the first 1.14 V of 1.154, 1.148, 1.141 and 1.131 V and a highest vreg after release of 1.252, 1.248, 1.244 and 1.239 V. CX of 1.25 pF with 150 kohm lowered the peak to 1.232 V but left the reset released while vreg was below 1.00 V at ff_hot (0.9988 V on the 1 us ramp), and at 220 kohm a clamp on the buffer four times wider gave 1.256 V high and 1.138 V low. Fix: 150 kohm under the 1 pF CX, a zero near 1 MHz. The opened loop keeps at least 56.6 deg over the three corners (57.4 at tt, 58.8 at ss_cold), 52.8 deg at 3 sigma and 53.0 deg at worst over the seven crossings. A 0.3 uA step on the 3 uA load (one transient run at each corner and both raw-rail levels) dipped vreg by 3.6 to 4.7 mV with a ring of about 1 us before, and dips it by 2.3 to 3.2 mV with no ring now. On the block benches vreg_step_off, linefall_high and reset_while_low are met, and vreg_step_on rose from 1.110 to 1.127 V at worst. One whole-circuit onset at ss_cold read vreg between 1.140 and 1.238 V after the first 1.14 V, so onset_vreg_high is met there too (1.277 V before).
 100. In the clean-clone CI run of ea4d7ed the agreement bench at ss_cold had not finished after its 50 minutes, so its four rows printed no figure there (tt and ff_hot were met). Its transistor run lasted 14 us from RF onset, and on this machine one 8 us onset at ss_cold alone costs 1048 to 1178 CPU seconds while eight runs share the 8 cores. Fix: the transistors' onset was first stopped once por_n passed 1.14 V (3.6 us at ss_cold), with their settled raw rail from a 4 us run started near the operating point, as in the rf deck, and one agreement run at ss_cold beside two other runs took 17 minutes and read 0.0009% on vraw, 3.30% on the held current, 0.17 us on the rail time and 0.13 us on the release time. The next clean-clone CI run still took 68 minutes, with the 8 us onset bench last, so the agreement now runs the onset deck itself and passes its figures on, the onset bench is gone, and the settled run lasts 2.5 us.
 101. The overstep bench started the raw rail at 1.40 V at every corner, above ff_hot's clamp of 1.36 V, where the rail fell to 0.76 V before the step, and 0.42 V below ss_cold's. It now starts 0.1 V below each corner's clamp at 1 uA, as a tag that runs just below the knee, and there the step to +10 dBm lifts vraw to 1.969 V at ss_cold (one overstep run), against 1.900 V from 1.40 V and 1.859 V from 1.25 V. The limiter's armed response overshoots the knee, the cause of limstep_peak. No fix is in, and vraw_step_limit stands open.
+102. In the clean-clone CI run of 76f7ed6 the three overdrive runs of 8 us had not finished within their 30 minutes while eight runs shared the cores, so vraw_limit, device_stress and rf_peak printed no figure, and the run took 68 minutes in all. Fix: overdrive pauses every 0.5 us from 4 us and stops once vraw has settled, with 50 minutes, and the agreement runs the onset deck in place of the onset bench (note 100). One overdrive run at tt still needed the whole 8 us (1.608 V).
