@@ -68,14 +68,14 @@ The controller runs from vreg, 1.14 to 1.26 V, below the 1.28 V of sky130_fd_sc_
 
 ## 6. Results
 
-The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit ea4d7ed, which took 82 minutes on 8 cores and 473 CPU minutes while one reader run shared the machine for its first 20 minutes. That run ended SIGNOFF FAIL, because the agreement bench at ss_cold had not finished after its 50 minutes, so model_agreement, model_held_current, model_rail_time and model_release_time printed no figure there, and the later commits enter those four rows in signoff/pending. It stopped before signoff/limiter.toml and signoff/multiplier.toml, which ended SIGNOFF PASS in one `signoff run` each on a checkout of a838293 (the limiter's planted fault caught). Every later commit changes only documents, the pending list and the loop-gain bench's include helper. The table was written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures, and rows marked error printed no figure at some corner. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a regulator compensation capacitor ten times too large, which the model's fit turns into 12 us on startup_rail, and a missing contact in the limiter's layout), and the first three were caught in that run. The fourth was caught in the limiter's own last run.
+The table below gives each row of signoff/frontend.toml from `.ci/run` on a clean clone of commit 914c996, which took 60.7 minutes on 8 cores and 407 CPU minutes (48.4 minutes in the sign-off's rows) and ended SIGNOFF OPEN on signoff/frontend.toml and SIGNOFF PASS on signoff/limiter.toml and signoff/multiplier.toml. The later commits change only documents. The table was written by `python3 -m daelix.results` from that run's report. Each corner's figure is its worst condition, such as the worse of vdd 1.3 and 1.95 V, and mismatch rows give the 3-sigma figure nearer the limit. The worst margin is the worst corner's distance to the nearer bound, as a share of the window for two-sided rows and of the bound for one-sided rows, and n/a marks a bound of zero. Figures marked extracted core come from whole-circuit benches that simulate the extracted multiplier and limiter with the other cells as schematics with estimated wire loads, extracted marks benches of a drawn block alone, schematic marks benches without a drawn block, model marks the Verilog-A model fitted at the corner, model against extracted core marks its comparison with the transistors, RTL marks the controller's bench in Icarus and routed layout marks the controller after the OpenROAD flow. Rows marked open stand in signoff/pending with their reasons and best figures. vraw_limit, device_stress and rf_peak are read from RF onset at +10 dBm until vraw has settled on the clamp, and vraw_step_limit and step_device_stress from a start 0.1 V below each corner's clamp at 1 uA. Four planted faults are built (a reversed shift in the controller, a reversed hysteresis switch in the reset comparator, a regulator compensation capacitor ten times too large, which the model's fit turns into 12 us on startup_rail, and a missing contact in the limiter's layout), and all four were caught in that run.
 
 | Row | tt | ss_cold | ff_hot | Limit | Netlist | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
 | vreg_typical (V) | 1.197 |  |  | 1.14 to 1.26 | extracted core | 47% | pass |
 | vreg (V) | 1.197 | 1.194 | 1.194 | 1.14 to 1.26 | extracted core | 45% | pass |
 | por_released (V) | 1.197 | 1.194 | 1.194 | at least 1 | extracted core | 19% | pass |
-| vraw_limit (V) | 1.244 | 1.330 | 1.106 | at most 1.95 | extracted core | 32% | pass |
+| vraw_limit (V) | 1.608 | 1.821 | 1.367 | at most 1.95 | extracted core | 7% | pass |
 | efficiency (%) | 20.23 |  |  | at least 3 | extracted core | 574% | pass |
 | sensitivity (dBm) | -17.72 |  |  | at most -10 | extracted core | 77% | not judged (stretch) |
 | por_release (V) | 1.056 | 1.058 | 1.045 | 1 to 1.1 | schematic | 42% | pass |
@@ -89,7 +89,7 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | startup_regulator (V) | 1.197 | 1.194 | 1.188 | 1.14 to 1.26 | schematic | 40% | pass |
 | startup_reset (V) | 1.197 | 1.194 | 1.188 | at least 1 | schematic | 19% | pass |
 | probe_accuracy (mV) | 1.479 | 2.104 | 1.183 | at most 15 | extracted core | 86% | pass |
-| model_agreement | | | | at most 5 | | | error |
+| model_agreement (%) | 0.0007 | 0.0009 | 0.0114 | at most 5 | model against extracted core | 100% | pass |
 | startup_rail (us) | 5.098 | 3.726 | 5.045 | at most 10 | model | 49% | pass |
 | startup_release (us) | 3.427 | 3.479 | 4.194 | at most 10 | model | 58% | pass |
 | logic_bench | 0 |  |  | at most 0 | RTL | n/a | pass |
@@ -97,8 +97,15 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | logic_setup_slack (ns) | 690.3 |  |  | at least 0 | routed layout | n/a | pass |
 | logic_hold_slack (ns) | 0.2210 |  |  | at least 0 | routed layout | n/a | pass |
 | logic_route | 0 |  |  | at most 0 | routed layout | n/a | pass |
-| device_stress (V) | 2.422 | 2.457 | 2.343 | at most 3.6 | extracted core | 32% | pass |
-| rf_peak (V) | 1.821 | 1.689 | 1.969 | at most 3.6 | extracted core | 45% | pass |
+| vraw_step_limit (V) | 1.768 | 1.969 | 1.533 | at most 1.95 | extracted core | -1% | open |
+| step_device_stress (V) | 2.995 | 3.156 | 2.808 | at most 3.6 | extracted core | 12% | pass |
+| reader_vraw (V) | 1.638 | 1.883 | 1.406 | at most 1.95 | extracted core | 3% | pass |
+| reader_device_stress (V) | 2.837 | 3.063 | 2.586 | at most 3.6 | extracted core | 15% | pass |
+| reader_vreg_low (V) | 1.144 | 1.167 | 0.7243 | at least 1.14 | extracted core | -36% | open |
+| reader_vreg_high (V) | 1.247 | 1.227 | 1.224 | at most 1.26 | extracted core | 1% | pass |
+| reader_reset | 0.9999 | 1.0000 | -0.0000 | at least 0.5 | extracted core | -100% | open |
+| device_stress (V) | 2.822 | 2.998 | 2.629 | at most 3.6 | extracted core | 17% | pass |
+| rf_peak (V) | 1.821 | 1.767 | 1.969 | at most 3.6 | extracted core | 45% | pass |
 | clamp_low_current (V) | 1.604 | 1.819 | 1.361 | at least 1.27 | extracted | 7% | pass |
 | clamp_high_current (V) | 1.609 | 1.822 | 1.369 | at most 1.85 | extracted | 2% | pass |
 | clamp_low_mismatch (V), 3 sigma of 30 | 1.590 |  |  | at least 1.27 | extracted | 25% | pass |
@@ -120,13 +127,6 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | brownout_reset (V) | 0.0000 | 0.0002 | 0.0004 | at most 0.1 | schematic | 100% | pass |
 | brownout_release (V) | 1.175 | 1.180 | 1.172 | at least 1 | schematic | 17% | pass |
 | brownout_vreg (V) | 1.175 | 1.180 | 1.172 | 1.14 to 1.26 | schematic | 27% | pass |
-| vraw_step_limit (V) | 1.746 | 1.900 | 0.7588 | at most 1.95 | extracted core | 3% | pass |
-| step_device_stress (V) | 2.971 | 3.081 | 2.148 | at most 3.6 | extracted core | 14% | pass |
-| reader_vraw (V) | 1.638 | 1.883 | 1.406 | at most 1.95 | extracted core | 3% | pass |
-| reader_device_stress (V) | 2.837 | 3.063 | 2.586 | at most 3.6 | extracted core | 15% | pass |
-| reader_vreg_low (V) | 1.144 | 1.167 | 0.7243 | at least 1.14 | extracted core | -36% | open |
-| reader_vreg_high (V) | 1.247 | 1.227 | 1.224 | at most 1.26 | extracted core | 1% | pass |
-| reader_reset | 0.9999 | 1.0000 | -0.0000 | at least 0.5 | extracted core | -100% | open |
 | linestep_high (V) | 1.214 | 1.233 | 1.216 | at most 1.26 | schematic | 2% | pass |
 | linestep_low (V) | 1.141 | 1.141 | 1.141 | at least 1.14 | schematic | 0% | pass |
 | linefall_low (V) | 1.145 | 1.112 | 1.154 | at least 1.14 | schematic | -2% | open |
@@ -140,12 +140,12 @@ The table below gives each row of signoff/frontend.toml from `.ci/run` on a clea
 | vreg_mismatch_corners (V), 3 sigma of 30 |  | 1.165 | 1.151 | 1.14 to 1.26 | schematic | 9% | pass |
 | onset_vreg_high (V) | 1.209 | 1.238 | 1.197 | at most 1.26 | extracted core | 2% | pass |
 | onset_vreg_low (V) | 1.140 | 1.140 | 1.140 | at least 1.14 | extracted core | 0% | pass |
-| model_held_current | | | | at most 5 | | | error |
-| model_rail_time | | | | at most 2 | | | error |
-| model_release_time | | | | at most 2 | | | error |
+| model_held_current (%) | 3.843 | 3.303 | 2.013 | at most 5 | model against extracted core | 23% | pass |
+| model_rail_time (us) | 1.129 | 0.1676 | 0.5054 | at most 2 | model against extracted core | 44% | pass |
+| model_release_time (us) | 0.2487 | 0.1266 | 0.9683 | at most 2 | model against extracted core | 52% | pass |
 | return_loss (dB) | 49.16 |  |  | at least 10 | extracted core | 392% | not judged (stretch) |
 
-The efficiency bench of that run set the raw-rail hold at 1.1822 V by secant steps, found the threshold at -17.82 dBm available in two trials and confirmed -17.72 dBm, where the extracted core showed 49.2 dB of return loss against the bench antenna, and it took 901 s of CPU. regulator_stability is read with the loop opened at the pass device's gate, at vraw 1.3 V, the corner's vdd and 1.95 V. onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound. The datasheet was not written in that run, because `make check` failed before it. doc/datasheet.md and its plots were then written by `python3 -m daelix.datasheet` from that run's report, with the model's sweeps made by `make model` in the same clone after it and the pending list of the later commits.
+The efficiency bench of that run set the raw-rail hold at 1.1822 V by secant steps, found the threshold at -17.82 dBm available in two trials and confirmed -17.72 dBm, where the extracted core showed 49.2 dB of return loss against the bench antenna, and it took 943 s of CPU. regulator_stability is read with the loop opened at the pass device's gate, at vraw 1.3 V, the corner's vdd and 1.95 V. onset_vreg_low is read from the moment vreg first reaches 1.14 V, so it starts at its bound. doc/datasheet.md and its plots were written by `make datasheet` in that run, from its report and the model's sweeps that `make model` made in the same run.
 
 The drawn blocks' own configurations gave the following rows on their extracted netlists in the clean-clone run of f75f6e6. The limiter has been redrawn since, and the figures of its later run are not copied here.
 
@@ -185,6 +185,6 @@ Run the tests alone with `make test`. `make model` fits the model at tt, ss_cold
 
 ## 9. Whole-circuit run time
 
-One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search took 901 s of CPU in the run of section 6.
+One RF microsecond of the whole circuit with the extracted core costs about 53 CPU seconds at -6 dBm and 87 CPU seconds at +10 dBm. The figures come from `signoff sim signoff/frontend.toml rf --corner ss_cold` (8 us of RF, 421 s of user time) and `signoff sim signoff/frontend.toml overdrive --corner ss_cold` (2 us from RF onset at +10 dBm, 173 s) on commit 58261fb, with a 27.3 ps maximum step, reltol 1e-3, one thread and the controller in d_cosim. The schematic core of the first circuit took about 55 s at tt. The efficiency search took 943 s of CPU in the run of section 6.
 
-The table of section 6 comes from the run of ea4d7ed, before the benches changed: there overdrive stopped 2 us after RF onset, overstep started at 1.40 V at every corner, and the agreement's transistor onset lasted 14 us. In the clean-clone run of 76f7ed6 (68 minutes, 411 CPU minutes) the three 8 us overdrive runs had not finished within their 30 minutes and the 8 us onset runs started last. Since then the agreement runs the onset deck itself in place of the onset bench, overdrive stops once vraw has settled (at 8 us at tt and ss_cold in single runs), and rf and the agreement's settled run last 3 and 2.5 us. A clean-clone run of 914c996 was started and had not ended when this was written, so this commit's CI time is not known. frontend.toml doubles every time-out (patience 2), since one 8 us whole-circuit run takes 20 to 35 minutes while eight runs share the cores.
+In the clean-clone run of 76f7ed6 (68 minutes, 411 CPU minutes) the three 8 us overdrive runs had not finished within their 30 minutes and the 8 us onset runs started last. Since then the agreement runs the onset deck itself in place of the onset bench, overdrive stops once vraw has settled, and rf and the agreement's settled run last 3 and 2.5 us. The clean-clone run of 914c996 (section 6) then took 60.7 minutes and 407 CPU minutes: the sign-off's rows took 48.4 minutes, the three overdrive runs, which each needed close to the whole 8 us, and the three agreement runs held six of the eight cores for most of them, and the model's sweeps and the datasheet followed. That is 0.7 minutes past the 60 minutes that CI is held to. frontend.toml doubles every time-out (patience 2), since one 8 us whole-circuit run takes 20 to 35 minutes while eight runs share the cores.
