@@ -244,7 +244,7 @@ The items below are missed in the run or not built yet, and stand in signoff/pen
 | Item | Best figure or state |
 |---|---|
 | frontend:spec:limstep_peak | 2.057 V at ss_cold on the extracted limiter and 120 pF, worst of 2 and 5 mA from the clamp and from 0.3 V below the knee (tt 1.859 V, ff_hot 1.628 V met); the armed response sits 0.18 to 0.24 V above the ss_cold knee of 1.82 V; the attempts (a slope-triggered surge shunt, a capacitor into the sense node, a wider trip device, a doubled shunt, a shorter second inverter, the hold returned to vraw) are recorded in the failure notes, and a smaller sense capacitor raised it to 2.103 V |
-| frontend:spec:vraw_step_limit | 1.969 V at ss_cold after the step to +10 dBm from 0.1 V below that corner's 1.819 V clamp at 1 uA (one overstep run at ss_cold); the limiter's armed response overshoots the knee by 0.15 V, the cause of limstep_peak, whose attempts are recorded in the failure notes; from a start of 1.40 V the same bench read 1.900 V |
+| frontend:spec:vraw_step_limit | 1.969 V at ss_cold after the step to +10 dBm from 0.1 V below that corner's 1.819 V clamp at 1 uA (clean-clone run of 914c996; tt 1.768 V and ff_hot 1.533 V met); the limiter's armed response overshoots the knee by 0.15 V, the cause of limstep_peak, whose attempts are recorded in the failure notes; from a start of 1.40 V the same bench read 1.900 V |
 | frontend:spec:vreg_step_on | 1.127 V at ff_hot and vraw 1.95 V (tt 1.127 V, ss_cold 1.132 V, all at 1.95 V) with the current-buffer regulator, its 1.5 pF capacitor and the 150 kohm lead resistor under CX (1.110 V without that resistor, 1.125 V with a 3 pF capacitor, 1.128 V with the Miller regulator); the attempts are recorded in the failure notes, and the quiescent row leaves no room to raise the pass device's idle current |
 | crossing_limiter_stability | limiter phase margin at 10 uA of 33.98 deg at fs_cold and 41.1 deg at ss_low_rc on the extracted limiter; a 30 x 30 um holding capacitor gave 52.6 and 47.4 deg but kept vreg from reaching 1.14 V within 4 us of RF onset at ss_cold, so it was not kept; figures from the crossing runs of the limiter before its hold was returned to vraw, not rerun on the present limiter |
 | frontend:spec:reader_vreg_low | 0.724 V at ff_hot and +10 dBm (1.088 V at -6 dBm on the regulator without the lead resistor), while tt reads 1.144 V at +10 dBm and ss_cold was met at both levels; at ff_hot the rail itself falls in the low, 8.3 uA of it the multiplier's native devices leaking back, and after the +10 dBm return the limiter's sense capacitor pulls the held node down and holds vraw near 1.0 V |
