@@ -728,8 +728,9 @@ def document(inputs, facts, sources, pav):
     text.append(figure_line(4, "datasheet_onset.png",
                             f"vraw, vreg and por_n from RF onset at {dbm(pav)} and {facts['iload']} uA at "
                             f"tt, {sources['onset']} (the onset deck in bench agreement of the sign-off "
-                            f"run). In this run vreg reaches {plain(onset_row['min'])} V after {number(onset['t_rail_us'])} us and the "
-                            f"reset is released after {number(onset['t_por_us'])} us.") + "\n")
+                            f"run). In this run vreg reaches {plain(onset_row['min'])} V after "
+                            f"{number(onset['t_rail_us'])} us and the reset is released after "
+                            f"{number(onset['t_por_us'])} us.") + "\n")
 
     # limiter
     text.append("## 7 Limiter and overdrive\n")
